@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Read errors, access time and bitline split of the macro benches."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PERIOD_NS = 20.0
+EDGE_WINDOW_NS = 2.0
+BITS = 16
+
+EXPECT = re.compile(r"^expect read (\S+) (\d+) ([0-9a-fA-F]{4}) (timed|untimed)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too short")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: header does not start with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def load_expect(path):
+    """Scheduled reads echoed by the deck: (edge ns, address, word, timed)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    reads = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("expect"):
+            continue
+        match = EXPECT.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        reads.append((float(match.group(1)), int(match.group(2)),
+                      int(match.group(3), 16), match.group(4) == "timed"))
+    if not reads:
+        raise MeasureError(f"{path}: no expected reads")
+    return reads
+
+
+def wave(waves, node):
+    for name in (f"v({node})", node):
+        if name in waves:
+            return waves[name]
+    raise MeasureError(f"no wave for {node}")
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when * 1e9:.3f} ns is outside the simulation")
+    return float(np.interp(when, time, values))
+
+
+def clock_edge(waves, scheduled_ns, vdd):
+    """The clock pin's rising crossing nearest the scheduled edge."""
+    time = waves["time"]
+    edges = crossings(time, wave(waves, "clk"), vdd / 2, rising=True)
+    near = edges[np.abs(edges - scheduled_ns * 1e-9) < EDGE_WINDOW_NS * 1e-9]
+    if len(near) != 1:
+        raise MeasureError(f"no single clock edge near {scheduled_ns} ns")
+    return float(near[0])
+
+
+def read_errors(waves, reads, vdd):
+    """Bits of each read that differ from the expected word at the next edge."""
+    time = waves["time"]
+    errors = 0
+    for scheduled, address, word, _ in reads:
+        edge = clock_edge(waves, scheduled, vdd)
+        sample = edge + (PERIOD_NS - 0.5) * 1e-9
+        if value_at(time, wave(waves, "ready"), edge) < vdd / 2:
+            raise MeasureError(f"read of {address} at {scheduled} ns while ready is low")
+        for bit in range(BITS):
+            level = value_at(time, wave(waves, f"dout{bit}"), sample) > vdd / 2
+            if level != bool((word >> bit) & 1):
+                errors += 1
+    return errors
+
+
+def access_times(waves, reads, vdd):
+    """Clock pin to dout at half supply, for each bit that must toggle."""
+    time = waves["time"]
+    times = []
+    previous = None
+    for scheduled, address, word, timed in reads:
+        if timed and previous is not None:
+            edge = clock_edge(waves, scheduled, vdd)
+            for bit in range(BITS):
+                new = (word >> bit) & 1
+                if new == (previous >> bit) & 1:
+                    continue
+                found = crossings(time, wave(waves, f"dout{bit}"), vdd / 2, rising=bool(new))
+                found = found[(found > edge) & (found < edge + PERIOD_NS * 1e-9)]
+                if len(found) == 0:
+                    raise MeasureError(
+                        f"dout{bit} missing its edge on the read of {address} at {scheduled} ns")
+                times.append(found[0] - edge)
+        previous = word
+    if not times:
+        raise MeasureError("no dout edge to time")
+    return max(times)
+
+
+def bitline_split(waves, reads, vdd):
+    """Smallest split in the read's direction at the sense-enable midpoint."""
+    time = waves["time"]
+    enables = crossings(time, wave(waves, "xdut.se"), vdd / 2, rising=True)
+    splits = []
+    for scheduled, address, word, timed in reads:
+        if not timed:
+            continue
+        edge = clock_edge(waves, scheduled, vdd)
+        found = enables[(enables > edge) & (enables < edge + PERIOD_NS / 2 * 1e-9)]
+        if len(found) != 1:
+            raise MeasureError(f"no single sense enable on the read at {scheduled} ns")
+        for bit in range(BITS):
+            true = value_at(time, wave(waves, f"xdut.xcol{bit}.bl"), found[0])
+            complement = value_at(time, wave(waves, f"xdut.xcol{bit}.blb"), found[0])
+            sign = 1 if (word >> bit) & 1 else -1
+            splits.append(sign * (true - complement))
+    if not splits:
+        raise MeasureError("no timed read for the split")
+    return min(splits)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float,
+                        default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
+    args = parser.parse_args(argv)
+    if not args.dir or args.vdd is None:
+        parser.error("needs the run folder (--dir or SIGNOFF_DIR) and the supply (--vdd or SIGNOFF_VDD)")
+
+    try:
+        folder = Path(args.dir)
+        print(f"reading {folder / 'waves.txt'}", file=sys.stderr)
+        waves = load_waves(folder / "waves.txt")
+        reads = load_expect(folder / "run.log")
+        print(f"{len(reads)} reads scheduled", file=sys.stderr)
+        if "errors" in args.figures:
+            print(f"errors = {read_errors(waves, reads, args.vdd)}")
+        if "access" in args.figures:
+            print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
+        if "split" in args.figures:
+            print(f"split_mv = {bitline_split(waves, reads, args.vdd) * 1e3:.2f}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Read static noise margin from the two butterfly curves of cell_snm."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+CURVES = ("butterfly_q.txt", "butterfly_qb.txt")
+MIN_POINTS = 50
+
+
+class CurveError(Exception):
+    pass
+
+
+def read_curve(path, forced):
+    """Return (q, qb) arrays of one wrdata file whose sweep drives `forced`."""
+    if not os.path.isfile(path):
+        raise CurveError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise CurveError(f"{path}: empty")
+
+    # locate the columns by name
+    header = [name.lower() for name in lines[0]]
+    if "v(q)" not in header or "v(qb)" not in header:
+        raise CurveError(f"{path}: header lacks v(q) and v(qb)")
+    column_q = header.index("v(q)")
+    column_qb = header.index("v(qb)")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise CurveError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise CurveError(f"{path}:{number}: not a number")
+    if len(rows) < MIN_POINTS:
+        raise CurveError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise CurveError(f"{path}: non-finite value")
+    q = data[:, column_q]
+    qb = data[:, column_qb]
+
+    # check the sweep
+    sweep = q if forced == "q" else qb
+    if np.any(np.diff(sweep) <= 0):
+        raise CurveError(f"{path}: forced node v({forced}) does not rise monotonically")
+    return q, qb
+
+
+def lobe_sizes(forced_q, forced_qb):
+    """Side of the largest square in each lobe, upper-left lobe first."""
+    q_a, qb_a = forced_q
+    q_b, qb_b = forced_qb
+
+    # check that both sweeps span the same range
+    low = (q_a[0], qb_b[0])
+    high = (q_a[-1], qb_b[-1])
+    if abs(low[0] - low[1]) > 1e-3 or abs(high[0] - high[1]) > 1e-3:
+        raise CurveError(f"sweeps differ: {low} against {high}")
+    if high[0] - low[0] < 0.5:
+        raise CurveError(f"sweep spans only {high[0] - low[0]:.3f} V")
+
+    # rotate by 45 degrees so that each curve is a function of u
+    u_a = (q_a - qb_a) / math.sqrt(2)
+    v_a = (q_a + qb_a) / math.sqrt(2)
+    u_b = (q_b - qb_b) / math.sqrt(2)
+    v_b = (q_b + qb_b) / math.sqrt(2)
+    order_a = np.argsort(u_a)
+    order_b = np.argsort(u_b)
+    u_a, v_a = u_a[order_a], v_a[order_a]
+    u_b, v_b = u_b[order_b], v_b[order_b]
+
+    # sample both on the common range
+    start = max(u_a[0], u_b[0])
+    stop = min(u_a[-1], u_b[-1])
+    if stop <= start:
+        raise CurveError("curves do not overlap")
+    u = np.linspace(start, stop, 4001)
+    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+
+    # each lobe's square has the largest gap along v as its diagonal
+    upper_left = max(0.0, -gap.min()) / math.sqrt(2)
+    lower_right = max(0.0, gap.max()) / math.sqrt(2)
+    return upper_left, lower_right
+
+
+def read_snm(folder):
+    forced_q = read_curve(os.path.join(folder, CURVES[0]), "q")
+    forced_qb = read_curve(os.path.join(folder, CURVES[1]), "qb")
+    upper_left, lower_right = lobe_sizes(forced_q, forced_qb)
+    return min(upper_left, lower_right), upper_left, lower_right
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    print(f"reading butterfly curves in {folder}")
+    try:
+        snm, upper_left, lower_right = read_snm(folder)
+    except CurveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"lobes {upper_left * 1e3:.1f} mV and {lower_right * 1e3:.1f} mV")
+    print(f"snm_mv = {snm * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

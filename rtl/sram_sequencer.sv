@@ -1,0 +1,155 @@
+// sram16x16 access sequencer
+
+module sram_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cs,
+  input  logic        we,
+  input  logic        sleep,
+  input  logic [3:0]  addr,
+  input  logic [15:0] din,
+  output logic [3:0]  pd_a,
+  output logic [3:0]  pd_b,
+  output logic        wl_en,
+  output logic        pre_n,
+  output logic        sa_pre_n,
+  output logic        wen,
+  output logic        rd_go,
+  output logic [15:0] din_q,
+  output logic        sleep_q,
+  output logic        ready
+);
+
+  localparam int WAKE_CYCLES = 4;
+  localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
+
+  logic clk_buf;
+  logic reset_n;
+  logic [1:0] reset_pipe;
+  logic access;
+  logic active;
+  logic write_active;
+  logic read_active;
+  logic [3:0] pd_a_next;
+  logic [3:0] pd_b_next;
+  logic asleep;
+  logic [COUNT_BITS-1:0] wake_count;
+  logic [2:0] early_chain;
+  logic [3:0] late_chain;
+  logic clk_d;
+  logic clk_d2;
+  logic clk_any;
+  logic precharge_enable;
+  logic wl_gate;
+  logic write_gate;
+  logic read_gate;
+  logic pre_gate;
+  logic sense_gate;
+
+  // Clock buffer
+  sky130_fd_sc_hd__clkbuf_16 clock_buffer (.A(clk), .X(clk_buf));
+
+  // Reset synchronizer
+  always_ff @(posedge clk_buf or negedge rst_n)
+    if (!rst_n) reset_pipe <= '0;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_pipe[1]), .X(reset_n));
+
+  // Access request
+  assign access = ready & cs;
+
+  always_ff @(posedge clk_buf or negedge reset_n)
+    if (!reset_n) begin
+      active       <= 1'b0;
+      write_active <= 1'b0;
+      read_active  <= 1'b0;
+      din_q        <= '0;
+    end else begin
+      active       <= access;
+      write_active <= access & we;
+      read_active  <= access & ~we;
+      if (access) din_q <= din;
+    end
+
+  // Predecode address
+  always_comb begin
+    pd_a_next = pd_a;
+    pd_b_next = pd_b;
+    if (access) begin
+      pd_a_next = 4'b0001 << addr[1:0];
+      pd_b_next = 4'b0001 << addr[3:2];
+    end
+  end
+
+  // Register predecoded lines
+  // These flops drive the decoder inputs directly, so they are sized for the
+  // 30 fF line load; bit 0 resets high to keep each group one-hot.
+  sky130_fd_sc_hd__dfstp_4 pd_a_flop0 (.CLK(clk_buf), .D(pd_a_next[0]), .SET_B(reset_n), .Q(pd_a[0]));
+  sky130_fd_sc_hd__dfstp_4 pd_b_flop0 (.CLK(clk_buf), .D(pd_b_next[0]), .SET_B(reset_n), .Q(pd_b[0]));
+
+  for (genvar bit_index = 1; bit_index < 4; bit_index++) begin : pd_flops
+    sky130_fd_sc_hd__dfrtp_4 pd_a_flop (.CLK(clk_buf), .D(pd_a_next[bit_index]),
+                                        .RESET_B(reset_n), .Q(pd_a[bit_index]));
+    sky130_fd_sc_hd__dfrtp_4 pd_b_flop (.CLK(clk_buf), .D(pd_b_next[bit_index]),
+                                        .RESET_B(reset_n), .Q(pd_b[bit_index]));
+  end
+
+  // Sleep and wake control
+  // Sleep is taken only at an edge that starts no access. The clock may stop
+  // once ready has fallen in response to sleep, and it must stop low so that
+  // the precharge stays on.
+  always_ff @(posedge clk_buf or negedge reset_n)
+    if (!reset_n) begin
+      asleep     <= 1'b0;
+      ready      <= 1'b0;
+      wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
+    end else if (asleep) begin
+      if (!sleep) begin
+        asleep     <= 1'b0;
+        wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
+      end
+    end else if (sleep && !access) begin
+      asleep <= 1'b1;
+      ready  <= 1'b0;
+    end else if (!ready) begin
+      if (wake_count == '0) ready <= 1'b1;
+      else                  wake_count <= wake_count - 1'b1;
+    end
+
+  sky130_fd_sc_hd__buf_12 sleep_driver (.A(asleep), .X(sleep_q));
+
+  // Delay wordline edge
+  // clk_d must rise after the predecode flops and pre_n have settled.
+  sky130_fd_sc_hd__dlygate4sd3_1  early_delay0 (.A(clk_buf),        .X(early_chain[0]));
+  sky130_fd_sc_hd__clkdlybuf4s25_1 early_delay1 (.A(early_chain[0]), .X(clk_d));
+
+  // Delay precharge edge
+  // clk_d2 lets the wordline and se fall before precharge returns. The slow
+  // delay gates vary little across corners, which holds the gap at ff.
+  sky130_fd_sc_hd__dlygate4sd3_1  late_delay0 (.A(clk_d),         .X(late_chain[0]));
+  sky130_fd_sc_hd__dlygate4sd3_1  late_delay1 (.A(late_chain[0]), .X(late_chain[1]));
+  sky130_fd_sc_hd__clkdlybuf4s25_1 late_delay2 (.A(late_chain[1]), .X(clk_d2));
+
+  // Latch precharge enable
+  // The latch is open only while clk_buf and clk_d2 are both low, so a
+  // change of asleep reaches pre_n at the next cycle and never cuts a pulse.
+  sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
+  sky130_fd_sc_hd__dlrtn_1 precharge_latch (.D(~asleep), .GATE_N(clk_any), .RESET_B(reset_n),
+                                            .Q(precharge_enable));
+
+  // Gate access strobes
+  sky130_fd_sc_hd__and2_1 wl_and    (.A(clk_d), .B(active),       .X(wl_gate));
+  sky130_fd_sc_hd__and2_1 write_and (.A(clk_d), .B(write_active), .X(write_gate));
+  sky130_fd_sc_hd__and2_1 read_and  (.A(clk_d), .B(read_active),  .X(read_gate));
+  sky130_fd_sc_hd__o21a_1 pre_gate_cell   (.A1(clk_buf), .A2(clk_d2), .B1(precharge_enable), .X(pre_gate));
+  sky130_fd_sc_hd__o21a_1 sense_gate_cell (.A1(clk_d),   .A2(clk_d2), .B1(read_active),      .X(sense_gate));
+
+  // Drive macro control lines
+  sky130_fd_sc_hd__buf_12 wl_driver    (.A(wl_gate),    .X(wl_en));
+  sky130_fd_sc_hd__buf_12 write_driver (.A(write_gate), .X(wen));
+  sky130_fd_sc_hd__buf_4  read_driver  (.A(read_gate),  .X(rd_go));
+  sky130_fd_sc_hd__buf_16 pre_driver   (.A(pre_gate),   .X(pre_n));
+  sky130_fd_sc_hd__buf_16 sense_driver (.A(sense_gate), .X(sa_pre_n));
+
+endmodule

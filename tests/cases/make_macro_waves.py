@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Synthetic macro waveforms with known access time, split and errors."""
+
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.8
+BITS = 16
+STOP_NS = 72.0
+EDGES_NS = [10.0, 30.0, 50.0]
+RAMP_NS = 0.1
+
+
+def ramp_wave(start, changes):
+    """Corners of a level that starts at start and ramps to each (time ns, level)."""
+    points_t, points_v = [0.0], [start]
+    level = start
+    for when, new in sorted(changes):
+        points_t += [when - RAMP_NS / 2, when + RAMP_NS / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(STOP_NS)
+    points_v.append(level)
+    return np.array(points_t), np.array(points_v)
+
+
+def sample(corners):
+    """Every wave on the union of all corners, which is exact for ramps."""
+    time = np.unique(np.concatenate([points_t for points_t, _ in corners.values()]))
+    columns = {"time": time * 1e-9}
+    for name, (points_t, points_v) in corners.items():
+        columns[name] = np.interp(time, points_t, points_v)
+    return columns
+
+
+def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None):
+    """words: one word a read; dout_delays[read][bit]: ns after the edge."""
+    columns = {}
+
+    clock = []
+    for edge in EDGES_NS:
+        clock += [(edge, VDD), (edge + 10.0, 0.0)]
+    columns["v(clk)"] = ramp_wave(0.0, clock)
+    columns["v(ready)"] = ramp_wave(VDD, [])
+    columns["v(xdut.se)"] = ramp_wave(
+        0.0, [(edge + step, level) for edge in EDGES_NS
+                    for step, level in ((se_delay_ns, VDD), (10.5, 0.0))])
+
+    # Start dout at the complement of the first word.
+    for bit in range(BITS):
+        level = VDD * (1 - ((words[0] >> bit) & 1))
+        changes = []
+        for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
+            new = VDD * ((word >> bit) & 1)
+            if wrong == (read, bit):
+                new = VDD - new
+            if missing == (read, bit):
+                continue
+            if new != level:
+                changes.append((edge + dout_delays[read][bit], new))
+                level = new
+        start = VDD * (1 - ((words[0] >> bit) & 1))
+        columns[f"v(dout{bit})"] = ramp_wave(start, changes)
+
+    # Bitlines: precharged, the low side droops by the split until the edge.
+    for bit in range(BITS):
+        true_changes, complement_changes = [], []
+        for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
+            drop = splits[read][bit]
+            low_true = not (word >> bit) & 1
+            target = true_changes if low_true else complement_changes
+            target += [(edge + se_delay_ns - 0.5, VDD - drop), (edge + 10.5, VDD)]
+        columns[f"v(xdut.xcol{bit}.bl)"] = ramp_wave(VDD, true_changes)
+        columns[f"v(xdut.xcol{bit}.blb)"] = ramp_wave(VDD, complement_changes)
+    return sample(columns)
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.7g}" for value in row) + "\n")
+
+
+def write_log(path, words):
+    lines = ["ngspice log stand-in"]
+    for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
+        flag = "untimed" if read == 0 else "timed"
+        lines.append(f"expect read {edge:.4f} {read} {word:04x} {flag}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def uniform(value):
+    return [[value] * BITS for _ in EDGES_NS]
+
+
+def main():
+    here = Path(__file__).resolve().parent
+    words = [0x0000, 0x00FF, 0xFF00]
+
+    # Worst access on bit 3 of the first timed read (3.0 ns), split 120 mV on bit 5.
+    delays = uniform(2.0)
+    delays[1][3] = 3.0
+    delays[2] = [2.5] * 8 + [2.2] * 8
+    splits = uniform(0.2)
+    splits[1][5] = 0.12
+    early = here / "macro_early"
+    early.mkdir(exist_ok=True)
+    write_waves(early / "waves.txt", build(words, delays, splits))
+    write_log(early / "run.log", words)
+
+    # Worst access on bit 9 of the last read (3.5 ns), split 90 mV on bit 12 there.
+    delays = uniform(2.0)
+    delays[1][3] = 2.4
+    delays[2][9] = 3.5
+    splits = uniform(0.2)
+    splits[1][5] = 0.15
+    splits[2][12] = 0.09
+    late = here / "macro_late"
+    late.mkdir(exist_ok=True)
+    write_waves(late / "waves.txt", build(words, delays, splits))
+    write_log(late / "run.log", words)
+
+    # Bit 6 of the last read settles wrong: one error.
+    wrong = here / "macro_wrong_bit"
+    wrong.mkdir(exist_ok=True)
+    write_waves(wrong / "waves.txt", build(words, uniform(2.0), uniform(0.2), wrong=(2, 6)))
+    write_log(wrong / "run.log", words)
+
+    # Bit 3 never rises on the first timed read.
+    missing = here / "macro_missing_edge"
+    missing.mkdir(exist_ok=True)
+    write_waves(missing / "waves.txt", build(words, uniform(2.0), uniform(0.2), missing=(1, 3)))
+    write_log(missing / "run.log", words)
+    print("wrote macro_early, macro_late, macro_wrong_bit, macro_missing_edge")
+
+
+if __name__ == "__main__":
+    main()
