@@ -1,11 +1,19 @@
 * cell_write: static write margin of the bitcell
 
+* supply and wordline
 vdda vdda 0 {vdd}
-vwl  wl   0 {vdd}
+vwl  wl_source 0 {vdd}
+rwl  wl_source wl 50
 
-* bl falls first, then blb, each over 40 ns
-vbl  bl  0 pwl(0 {vdd} 2n {vdd} 42n 0 44n 0 45n {vdd} 100n {vdd})
-vblb blb 0 pwl(0 {vdd} 50n {vdd} 90n 0 92n 0 93n {vdd} 100n {vdd})
+* ramp bl down first, then blb, each over 40 ns through the driver resistance
+vbl  bl_source  0 pwl(0 {vdd} 2n {vdd} 42n 0 44n 0 45n {vdd} 100n {vdd})
+vblb blb_source 0 pwl(0 {vdd} 50n {vdd} 90n 0 92n 0 93n {vdd} 100n {vdd})
+rbl  bl_source  bl  50
+rblb blb_source blb 50
+
+* column bitline estimate
+cbl  bl  0 35f
+cblb blb 0 35f
 
 xcell bl blb wl q qb vdda 0 bitcell
 
@@ -13,29 +21,14 @@ xcell bl blb wl q qb vdda 0 bitcell
 .ic v(q)={vdd} v(qb)=0
 
 .control
-tran 20p 95n 0 50p uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
-* flip points, q falling then q rising
-meas tran t_q_fall when v(q)=v(qb) cross=1
-meas tran t_q_rise when v(q)=v(qb) cross=2
-meas tran bl_flip  find v(bl)  at=t_q_fall
-meas tran blb_flip find v(blb) at=t_q_rise
-
-* check each flip happened in its own ramp
-if t_q_fall > 44e-9
-  echo "error: q fell after the bl ramp"
-  quit 1
-end
-if t_q_rise < 50e-9
-  echo "error: q rose before the blb ramp"
-  quit 1
-end
-
-let write_bl_mv = bl_flip * 1000
-let write_blb_mv = blb_flip * 1000
-let write_mv = min(write_bl_mv, write_blb_mv)
-print write_bl_mv write_blb_mv
-print write_mv
+* ramp slowly so that each flip is quasi-static
+tran 20p 95n 0 20p
+wrdata write_ramp.txt v(bl) v(blb) v(q) v(qb)
+echo "ramps written"
 quit
 .endc
 

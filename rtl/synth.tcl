@@ -28,7 +28,6 @@ yosys check -assert
 # Write netlists and cell count
 file mkdir $out_dir
 yosys tee -o $out_dir/sram_sequencer.stat stat -liberty $liberty
-yosys select sram_sequencer
-yosys write_json -selected $out_dir/sram_sequencer.json
-yosys select -clear
+# The kit cells go along as blackbox modules, with their pin directions
+yosys write_json $out_dir/sram_sequencer.json
 yosys write_verilog -noattr -noexpr $out_dir/sram_sequencer.v

@@ -53,6 +53,14 @@ def spice_safe(name):
     return name or "net"
 
 
+def pin_direction(design, cell_type, pin):
+    """Direction of a kit cell's pin, from its blackbox module in the netlist."""
+    module = design.get("modules", {}).get(cell_type)
+    if module is None or pin not in module.get("ports", {}):
+        return None
+    return module["ports"][pin].get("direction")
+
+
 def build_netlist(design, top, kit_ports):
     modules = design.get("modules", {})
     if top not in modules:
@@ -106,7 +114,7 @@ def build_netlist(design, top, kit_ports):
                 continue
             if pin not in cell["connections"]:
                 # Give an unused output its own net, as the tie cell's spare one
-                if cell.get("port_directions", {}).get(pin) != "output":
+                if pin_direction(design, cell_type, pin) != "output":
                     raise NetlistError(f"instance {name} ({cell_type}) leaves input {pin} open")
                 nodes.append(f"unused{index}_{pin.lower()}")
                 continue

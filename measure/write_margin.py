@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Static write margin from the bitline ramps of cell_write."""
+
+import os
+import sys
+
+import numpy as np
+
+RAMPS = "write_ramp.txt"
+COLUMNS = ("time", "v(bl)", "v(blb)", "v(q)", "v(qb)")
+MIN_POINTS = 50
+
+# A flip counts only once its bitline has left the supply by this much.
+RAMP_START = 0.02
+
+
+class RampError(Exception):
+    pass
+
+
+def read_ramps(path):
+    """Return a dict of arrays, one for each column of the wrdata file."""
+    if not os.path.isfile(path):
+        raise RampError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise RampError(f"{path}: empty")
+
+    # locate the columns by name
+    header = [name.lower() for name in lines[0]]
+    for name in COLUMNS:
+        if name not in header:
+            raise RampError(f"{path}: header lacks {name}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise RampError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RampError(f"{path}:{number}: not a number")
+    if len(rows) < MIN_POINTS:
+        raise RampError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RampError(f"{path}: non-finite value")
+    ramps = {name: data[:, header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(ramps["time"]) <= 0):
+        raise RampError(f"{path}: time does not rise monotonically")
+    return ramps
+
+
+def crossings(difference, rising):
+    """Indices i where difference passes zero between samples i and i + 1."""
+    if rising:
+        return np.where((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    return np.where((difference[:-1] > 0) & (difference[1:] <= 0))[0]
+
+
+def flip_level(ramps, index, driven):
+    """Level of the driven bitline where v(q) = v(qb), between samples index and index + 1."""
+    difference = ramps["v(q)"] - ramps["v(qb)"]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    line = ramps[driven]
+    return line[index] + fraction * (line[index + 1] - line[index])
+
+
+def write_levels(ramps):
+    """Bitline levels that flip the cell, writing 0 into q first and then into qb."""
+    difference = ramps["v(q)"] - ramps["v(qb)"]
+    supply = max(ramps["v(bl)"][0], ramps["v(blb)"][0])
+    if difference[0] <= 0:
+        raise RampError("the cell does not start with q = 1")
+
+    # write 0 into q as bl falls
+    falls = crossings(difference, rising=False)
+    if len(falls) == 0:
+        raise RampError("q never fell: the cell was not written through bl")
+    first = falls[0]
+    level_bl = flip_level(ramps, first, "v(bl)")
+    if level_bl > supply - RAMP_START:
+        raise RampError(f"q fell with bl still at {level_bl:.3f} V, before its ramp")
+    if ramps["v(blb)"][first] < supply - RAMP_START:
+        raise RampError("q fell while blb was low")
+
+    # write 0 into qb as blb falls
+    rises = crossings(difference, rising=True)
+    rises = rises[rises > first]
+    if len(rises) == 0:
+        raise RampError("q never rose: the cell was not written through blb")
+    second = rises[0]
+    level_blb = flip_level(ramps, second, "v(blb)")
+    if level_blb > supply - RAMP_START:
+        raise RampError(f"q rose with blb still at {level_blb:.3f} V, before its ramp")
+    if ramps["v(bl)"][second] < supply - RAMP_START:
+        raise RampError("q rose while bl was low")
+
+    # check that the second write holds
+    if np.any(falls > second):
+        raise RampError("q fell again after the blb write")
+    return level_bl, level_blb
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    path = os.path.join(folder, RAMPS)
+    print(f"reading bitline ramps in {path}")
+    try:
+        level_bl, level_blb = write_levels(read_ramps(path))
+    except RampError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"write_bl_mv = {level_bl * 1e3:.2f}")
+    print(f"write_blb_mv = {level_blb * 1e3:.2f}")
+    print(f"write_mv = {min(level_bl, level_blb) * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
