@@ -1,4 +1,4 @@
-* cell_snm: read butterfly of the bitcell
+* Bitcell read butterfly
 
 * supply
 vdda vdda 0 {vdd}

@@ -1,4 +1,4 @@
-* cell_write: static write margin of the bitcell
+* Bitcell write margin
 
 * supply and wordline
 vdda vdda 0 {vdd}

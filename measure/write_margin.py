@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static write margin from the bitline ramps of cell_write."""
+"""Write margin of the bitcell."""
 
 import os
 import sys
@@ -12,10 +12,15 @@ MIN_POINTS = 50
 
 # A flip counts only once its bitline has left the supply by this much.
 RAMP_START = 0.02
+SUPPLY_TOLERANCE = 0.02
 
 
 class RampError(Exception):
     pass
+
+
+def progress(message):
+    print(message, file=sys.stderr)
 
 
 def read_ramps(path):
@@ -67,10 +72,12 @@ def flip_level(ramps, index, driven):
     return line[index] + fraction * (line[index + 1] - line[index])
 
 
-def write_levels(ramps):
+def write_levels(ramps, expected_supply=None):
     """Bitline levels that flip the cell, writing 0 into q first and then into qb."""
     difference = ramps["v(q)"] - ramps["v(qb)"]
     supply = max(ramps["v(bl)"][0], ramps["v(blb)"][0])
+    if expected_supply is not None and abs(supply - expected_supply) > SUPPLY_TOLERANCE * expected_supply:
+        raise RampError(f"bitlines start at {supply:.3f} V, the supply is {expected_supply:.3f} V")
     if difference[0] <= 0:
         raise RampError("the cell does not start with q = 1")
 
@@ -103,17 +110,27 @@ def write_levels(ramps):
     return level_bl, level_blb
 
 
+def supply_from_environment():
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise RampError(f"SIGNOFF_VDD is not a number: {text!r}")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        progress("error: give the run folder or set SIGNOFF_DIR")
         return 2
     path = os.path.join(folder, RAMPS)
-    print(f"reading bitline ramps in {path}")
+    progress(f"reading bitline ramps in {path}")
     try:
-        level_bl, level_blb = write_levels(read_ramps(path))
+        level_bl, level_blb = write_levels(read_ramps(path), supply_from_environment())
     except RampError as error:
-        print(f"error: {error}", file=sys.stderr)
+        progress(f"error: {error}")
         return 1
     print(f"write_bl_mv = {level_bl * 1e3:.2f}")
     print(f"write_blb_mv = {level_blb * 1e3:.2f}")
