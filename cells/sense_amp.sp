@@ -2,40 +2,45 @@
 
 .subckt sense_amp bl blb se sa_pre_n dout vdd vss
 
-* input pair, two fingers a side
-xin_bl_a  int   bl  comm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.55 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xin_bl_b  int   bl  comm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.55 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xin_blb_a int_b blb comm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.55 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xin_blb_b int_b blb comm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.55 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* input pair
+xin_bl  int   bl  comm vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ largest area within the 15 fF bitline load, sets most of the offset
+xin_blb int_b blb comm vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matches xin_bl
 
 * tail
-xtail comm se vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail comm se vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the first cut, so comm stays up and the pair integrates at lower overdrive
 
 * cross-coupled latch
-xlatch_n   out   out_b int   vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_n_b out_b out   int_b vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_p   out   out_b vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_p_b out_b out   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch_n   out   out_b int   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a longer one regenerates too slowly at ss
+xlatch_n_b out_b out   int_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_n
+xlatch_p   out   out_b vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for regeneration speed at ss, width for area
+xlatch_p_b out_b out   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_p
 
 * latch precharge
-xpre   out   sa_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpre_b out_b sa_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpre_eq out sa_pre_n out_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre       out   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores out within the precharge phase
+xpre_b     out_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xpre
+xpre_int   int   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only clears the last decision from int
+xpre_int_b int_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpre_int
 
-* hold latch, set by out low
-xset_p1   hold   out    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset_p2   hold   hold_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset_n1   hold   out    set  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xset_n2   set    hold_b vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Buffer the latch nodes so that the hold latch state never loads one side more.
+xset_n   set   out   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong pull-down puts the threshold low, below the common dip
+xset_p   set   out   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the threshold low
+xreset_n reset out_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xset_n
+xreset_p reset out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xset_p
 
-* hold latch, reset by out_b low
-xreset_p1 hold_b out_b  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_p2 hold_b hold   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_n1 hold_b out_b  reset vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xreset_n2 reset  hold   vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold latch, hold = nor(reset, hold_b)
+xhold_n1  hold   reset  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, set and reset pull hold down alone
+xhold_n2  hold   hold_b vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xhold_p1  hold_m reset  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice minimum for a fair rising edge
+xhold_p2  hold   hold_b hold_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xhold_p1
+
+* hold latch, hold_b = nor(set, hold)
+xholdb_n1 hold_b set    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhold_n1
+xholdb_n2 hold_b hold   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xholdb_p1 holdb_m set   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xhold_p1
+xholdb_p2 hold_b hold   holdb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xhold_p1
 
 * output driver
-xdrive_n dout hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdrive_p dout hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdrive_n dout hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flop D input and 4 fF of wire in well under 100 ps
+xdrive_p dout hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for equal edges
 
 .ends sense_amp
