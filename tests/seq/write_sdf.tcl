@@ -16,4 +16,4 @@ set_load 0.005 [get_ports {rd_go din_q[*] ready}]
 set_load 0.200 [get_ports sleep_q]
 set_input_transition 0.1 [all_inputs]
 
-write_sdf -divider . -digits 4 $::env(SEQ_SDF)
+write_sdf -divider . -include_typ -digits 4 $::env(SEQ_SDF)
