@@ -33,6 +33,7 @@ module sram_sequencer (
   logic [3:0] pd_a_next;
   logic [3:0] pd_b_next;
   logic asleep;
+  logic awake;
   logic [COUNT_BITS-1:0] wake_count;
   logic [2:0] early_chain;
   logic [3:0] late_chain;
@@ -64,13 +65,18 @@ module sram_sequencer (
       active       <= 1'b0;
       write_active <= 1'b0;
       read_active  <= 1'b0;
-      din_q        <= '0;
     end else begin
       active       <= access;
       write_active <= access & we;
       read_active  <= access & ~we;
-      if (access) din_q <= din;
     end
+
+  // Latch write data
+  // The latches are open while the clock is low and hold through the high
+  // phase, which is the only time wen can drive the bitlines.
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
+    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din[bit_index]), .GATE_N(clk_buf), .Q(din_q[bit_index]));
+  end
 
   // Predecode address
   always_comb begin
@@ -97,8 +103,7 @@ module sram_sequencer (
 
   // Sleep and wake control
   // Sleep is taken only at an edge that starts no access. The clock may stop
-  // once ready has fallen in response to sleep, and it must stop low so that
-  // the precharge stays on.
+  // only after ready has fallen in response to sleep, at either level.
   always_ff @(posedge clk_buf or negedge reset_n)
     if (!reset_n) begin
       asleep     <= 1'b0;
@@ -118,6 +123,7 @@ module sram_sequencer (
     end
 
   sky130_fd_sc_hd__buf_12 sleep_driver (.A(asleep), .X(sleep_q));
+  assign awake = ~asleep;
 
   // Delay wordline edge
   // clk_d must rise after the predecode flops and pre_n have settled.
@@ -134,15 +140,18 @@ module sram_sequencer (
   // Latch precharge enable
   // The latch is open only while clk_buf and clk_d2 are both low, so a
   // change of asleep reaches pre_n at the next cycle and never cuts a pulse.
+  // Reset enters through D and not as a clear, so a reset during a write
+  // lets wen fall before the precharge returns.
   sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
-  sky130_fd_sc_hd__dlrtn_1 precharge_latch (.D(~asleep), .GATE_N(clk_any), .RESET_B(reset_n),
-                                            .Q(precharge_enable));
+  sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
 
   // Gate access strobes
   sky130_fd_sc_hd__and2_1 wl_and    (.A(clk_d), .B(active),       .X(wl_gate));
   sky130_fd_sc_hd__and2_1 write_and (.A(clk_d), .B(write_active), .X(write_gate));
   sky130_fd_sc_hd__and2_1 read_and  (.A(clk_d), .B(read_active),  .X(read_gate));
-  sky130_fd_sc_hd__o21a_1 pre_gate_cell   (.A1(clk_buf), .A2(clk_d2), .B1(precharge_enable), .X(pre_gate));
+  // Asleep forces the precharge on at once, also with the clock stopped high
+  sky130_fd_sc_hd__o211a_1 pre_gate_cell  (.A1(clk_buf), .A2(clk_d2), .B1(precharge_enable), .C1(awake),
+                                           .X(pre_gate));
   sky130_fd_sc_hd__o21a_1 sense_gate_cell (.A1(clk_d),   .A2(clk_d2), .B1(read_active),      .X(sense_gate));
 
   // Drive macro control lines

@@ -192,8 +192,6 @@ def test_unit_delay_netlist_passes(tmp_path):
     assert failures == 0
 
 
-@pytest.mark.xfail(strict=True, reason="with the clock stopped high after ready falls, "
-                   "pre_n stays high (precharge off) while sleep_q is on")
 def test_clock_stopped_high_keeps_precharge(tmp_path):
     failures, unknown, log = run_bench(gate_netlist(), tmp_path, plusargs=["+stop_high"])
     assert "clock stopped high" in log
@@ -201,8 +199,6 @@ def test_clock_stopped_high_keeps_precharge(tmp_path):
     assert failures == 0
 
 
-@pytest.mark.xfail(strict=True, reason="reset asserted in the high phase of a write clears "
-                   "the precharge latch about 10 ps before wen falls")
 def test_reset_in_access_keeps_order(tmp_path):
     failures, unknown, log = run_bench(gate_netlist(), tmp_path, plusargs=["+reset_in_access"])
     assert "reset during a write" in log
