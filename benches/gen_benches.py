@@ -23,7 +23,11 @@ INPUTS = (["cs", "we", "sleep", "rst_n"] + [f"addr{bit}" for bit in range(4)]
           + [f"din{bit}" for bit in range(BITS)])
 
 RETENTION_SLEEP_NS = 10000.0
-RETENTION_MAX_STEP = "100p"
+RETENTION_MAX_STEP = "5n"
+
+# Edges from the wake edge to the first access, and from reset to it
+WAKE_EDGES = 4
+RESET_WAKE_EDGES = 6
 
 
 def stored_word(address):
@@ -38,13 +42,17 @@ def bit_of(word, bit):
 class Stimulus:
     """Cycle-by-cycle input values, typed out as PWL sources."""
 
-    def __init__(self):
+    def __init__(self, **initial):
         self.cycles = []
         self.expect = []
-        self.clock_stops = []
+        self.pauses = {}
+        self.initial = initial
+
+    def defaults(self):
+        return {"cs": 0, "we": 0, "sleep": 0, "rst_n": 1, "addr": 0, "din": 0}
 
     def cycle(self, **pins):
-        values = {"cs": 0, "we": 0, "sleep": 0, "rst_n": 1, "addr": 0, "din": 0}
+        values = self.defaults()
         values.update(pins)
         self.cycles.append(values)
         return len(self.cycles) - 1
@@ -64,8 +72,14 @@ class Stimulus:
         index = self.cycle(cs=1, we=0, addr=address)
         self.expect.append((index, address, word, timed))
 
+    def pause(self, length_ns):
+        """Stop the clock low for length_ns before the next cycle."""
+        index = len(self.cycles)
+        self.pauses[index] = self.pauses.get(index, 0.0) + length_ns
+
     def edge_ns(self, index):
-        return START_NS + index * PERIOD_NS
+        paused = sum(length for start, length in self.pauses.items() if start <= index)
+        return START_NS + index * PERIOD_NS + paused
 
     def pin_levels(self, values):
         levels = {
@@ -78,10 +92,21 @@ class Stimulus:
             levels[f"din{bit}"] = bit_of(values["din"], bit)
         return levels
 
+    def level_at(self, pin, time_ns):
+        """Level of an input just after time_ns, from its PWL points."""
+        level = 0
+        for when, value in self.pwl(pin):
+            if when <= time_ns + 1e-9:
+                level = value
+        return level
+
     def pwl(self, pin):
         # Inputs change half a period before the edge that samples them.
         points = []
         level = None
+        if self.initial:
+            level = self.pin_levels(self.defaults() | self.initial)[pin]
+            points.append((0.0, level))
         for index, values in enumerate(self.cycles):
             new = self.pin_levels(values)[pin]
             when = self.edge_ns(index) - PERIOD_NS / 2
@@ -93,12 +118,10 @@ class Stimulus:
             level = new
         return points
 
-    def clock_pwl(self, stop_from=None, stop_to=None):
+    def clock_pwl(self):
         points = [(0.0, 0)]
         for index in range(len(self.cycles)):
             rise = self.edge_ns(index)
-            if stop_from is not None and stop_from <= index < stop_to:
-                continue
             fall = rise + PERIOD_NS / 2
             points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1),
                        (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
@@ -108,9 +131,14 @@ class Stimulus:
         return self.edge_ns(len(self.cycles))
 
 
+def level_text(level):
+    if isinstance(level, str):
+        return level
+    return "{vdd}" if level else "0"
+
+
 def pwl_source(name, node, points):
-    text = " ".join(f"{time:.4f}n {'{vdd}' if level else '0'}"
-                    for time, level in points)
+    text = " ".join(f"{time:.4f}n {level_text(level)}" for time, level in points)
     words = text.split(" ")
     lines = [f"v{name} {node} 0 pwl("]
     for start in range(0, len(words), 12):
@@ -159,8 +187,8 @@ def header(title):
     ]
 
 
-def cell_ic(word_of_row, pattern_param=None):
-    """Initial states of every cell, one .ic line a cell."""
+def cell_ic(word_of_row, pattern_param=None, card=".ic"):
+    """Initial states of every cell, one line a cell."""
     lines = []
     for row in range(ROWS):
         word = word_of_row(row)
@@ -172,7 +200,7 @@ def cell_ic(word_of_row, pattern_param=None):
                 level = f"{{vdd*({pattern_param} == {1 - one})}}"
                 inverse = f"{{vdd*({pattern_param} == {one})}}"
                 q, qb = level, inverse
-            lines.append(f".ic v(xdut.xcol{bit}.q{row})={q} "
+            lines.append(f"{card} v(xdut.xcol{bit}.q{row})={q} "
                          f"v(xdut.xcol{bit}.qb{row})={qb}")
     return lines
 
@@ -310,10 +338,145 @@ def macro_power():
     return "\n".join(lines)
 
 
+# Slave-latch nodes of the kit's dfrtp_1, for a stored 1 (Q is their inverse)
+FLOP_ONE = {"a_1283_21#": "0", "a_1108_47#": "{vdd}"}
+FLOP_ZERO = {"a_1283_21#": "{vdd}", "a_1108_47#": "0"}
+
+# Sequencer state of a macro asleep after a completed reset
+ASLEEP_STATE = {"asleep": FLOP_ONE, "ready": FLOP_ZERO,
+                "reset_pipe0": FLOP_ONE, "reset_pipe1": FLOP_ONE}
+
+
+def flop_instances(netlist_path):
+    """Instance name of the dfrtp_1 that drives each net."""
+    drivers = {}
+    for line in Path(netlist_path).read_text().splitlines():
+        words = line.split()
+        if words and words[-1] == "sky130_fd_sc_hd__dfrtp_1":
+            drivers[words[-2]] = words[0]
+    return drivers
+
+
+def sequencer_ic(netlist_path):
+    drivers = flop_instances(netlist_path)
+    lines = []
+    for net, nodes in ASLEEP_STATE.items():
+        if net not in drivers:
+            raise SystemExit(f"gen_benches: no dfrtp_1 drives {net} in {netlist_path}")
+        lines.append(".ic " + " ".join(f"v(xdut.xseq.{drivers[net]}.{node})={level}"
+                                       for node, level in nodes.items()))
+    return lines
+
+
+class Merged:
+    """Two stimuli on one clock, chosen by the deck parameter pattern."""
+
+    def __init__(self, first, second):
+        assert len(first.cycles) == len(second.cycles)
+        assert first.pauses == second.pauses
+        self.first, self.second = first, second
+
+    def pwl(self, pin):
+        first = dict(self.first.pwl(pin))
+        second = dict(self.second.pwl(pin))
+        points = []
+        for time in sorted(set(first) | set(second)):
+            a = self.first.level_at(pin, time)
+            b = self.second.level_at(pin, time)
+            if a == b:
+                points.append((time, a))
+            else:
+                points.append((time, "{vdd*(1-pattern)}" if a else "{vdd*pattern}"))
+        return points
+
+
+def retention_stimulus(pattern):
+    """Asleep from time 0, one power-down, wake, then read every word."""
+    stimulus = Stimulus(sleep=1)
+    stimulus.pause(RETENTION_SLEEP_NS)
+
+    def word(address):
+        return stored_word(address) if pattern == 0 else ~stored_word(address) & MASK
+
+    if pattern == 0:
+        # Wake by sleep sampled low, reads once ready is up
+        stimulus.cycle(sleep=0)
+        stimulus.idle(WAKE_EDGES)
+        wake = ("clk", stimulus.edge_ns(0))
+    else:
+        # Wake by a reset asserted during sleep, held over one edge
+        stimulus.cycle(sleep=0, rst_n=0)
+        stimulus.idle(RESET_WAKE_EDGES)
+        wake = ("rst_n", stimulus.edge_ns(1) - PERIOD_NS / 2)
+    first = len(stimulus.cycles)
+    for address in range(ROWS):
+        stimulus.read(address, word(address))
+    stimulus.idle(1)
+    return stimulus, wake, first, word
+
+
+def macro_retention(netlist_path):
+    runs = [retention_stimulus(0), retention_stimulus(1)]
+    # Pad the shorter schedule so both share one clock
+    length = max(len(run[0].cycles) for run in runs)
+    for stimulus, *_ in runs:
+        stimulus.idle(length - len(stimulus.cycles))
+    merged = Merged(runs[0][0], runs[1][0])
+    stop_ns = runs[0][0].stop_ns()
+    sleep_end_ns = RETENTION_SLEEP_NS + START_NS - PERIOD_NS
+
+    nodes = save_list(["v(xdut.vdda)", "v(rst_n)", "i(vdd)"])
+    lines = header("macro_retention: 10 us power-downs from the settled sleep state, "
+                   "pattern then complement")
+    lines += [".param pattern=0", ""]
+    lines += drivers(merged, runs[0][0].clock_pwl()) + [""] + macro_instance()
+    lines += ["", "* sequencer asleep after a completed reset"]
+    lines += sequencer_ic(netlist_path)
+    lines += ["", "* cells hint their state to the operating point, which settles vdda",
+              "* with the switch off; pattern 1 stores the complement"]
+    lines += cell_ic(lambda row: stored_word(row), pattern_param="pattern", card=".nodeset")
+    lines += ["", "* dout starts at the complement of the first word read after wake"]
+    first_word = stored_word(0)
+    for bit in range(BITS):
+        one = bit_of(first_word, bit)
+        # pattern 0 reads first_word first, so dout starts at its complement
+        hold = f"{{vdd*(pattern == {one})}}"
+        hold_b = f"{{vdd*(pattern == {1 - one})}}"
+        lines.append(f".ic v(xdut.xcol{bit}.xsa.hold)={hold} v(xdut.xcol{bit}.xsa.hold_b)={hold_b}")
+    lines += ["", ".control"]
+    for index, (stimulus, wake, first, _) in enumerate(runs, start=1):
+        if index > 1:
+            lines += [f"alterparam pattern = {index - 1}", "reset"]
+        lines += [
+            "save " + " ".join(nodes),
+            f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
+            f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
+            f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
+            f"meas tran supply{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+            f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
+            f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
+            f"let iret{index} = -supply{index} * 1e6",
+            f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
+            f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
+            f"echo \"iret_ua = $&iret{index}\"",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata waves_{index}.txt " + " ".join(n for n in nodes if not n.startswith("i(")),
+            f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
+        ]
+        for cycle, address, word, _ in stimulus.expect:
+            lines.append(f"echo \"expect retention {index} read {stimulus.edge_ns(cycle):.4f} "
+                         f"{address} {word:04x}\"")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main():
     here = Path(__file__).resolve().parent
+    netlist = here.parent / "build" / "rtl" / "sram_sequencer.spice"
     for name, text in (("macro_rw", macro_rw()), ("macro_read", macro_read()),
-                       ("macro_power", macro_power())):
+                       ("macro_power", macro_power()),
+                       ("macro_retention", macro_retention(netlist))):
         (here / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")
 

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Read errors and wake time of the retention bench's power-downs."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from macro_waves import (BITS, PERIOD_NS, MeasureError, clock_edge, crossings,  # noqa: E402
+                         load_waves, value_at, wave)
+
+WAKE = re.compile(r"^expect retention (\d+) wake (clk|rst_n) (\S+)\s*$")
+READ = re.compile(r"^expect retention (\d+) read (\S+) (\d+) ([0-9a-fA-F]{4})\s*$")
+
+
+def load_schedule(path):
+    """Wake event and reads of each power-down, as echoed by the deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    downs = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("expect"):
+            continue
+        line = line.strip()
+        wake, read = WAKE.match(line), READ.match(line)
+        if wake:
+            entry = downs.setdefault(int(wake.group(1)), {"wake": None, "reads": []})
+            entry["wake"] = (wake.group(2), float(wake.group(3)))
+        elif read:
+            entry = downs.setdefault(int(read.group(1)), {"wake": None, "reads": []})
+            entry["reads"].append((float(read.group(2)), int(read.group(3)),
+                                   int(read.group(4), 16)))
+        else:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+    if not downs:
+        raise MeasureError(f"{path}: no power-down scheduled")
+    for number, entry in downs.items():
+        if entry["wake"] is None or not entry["reads"]:
+            raise MeasureError(f"{path}: power-down {number} lacks its wake or its reads")
+    return downs
+
+
+def wake_time(waves, kind, scheduled_ns, vdd):
+    """The wake event at the pins: the clock edge that samples sleep low, or rst_n rising."""
+    if kind == "clk":
+        return clock_edge(waves, scheduled_ns, vdd)
+    found = crossings(waves["time"], wave(waves, "rst_n"), vdd / 2, rising=True)
+    near = found[np.abs(found - scheduled_ns * 1e-9) < 2e-9]
+    if len(near) != 1:
+        raise MeasureError(f"no single rst_n release near {scheduled_ns} ns")
+    return float(near[0])
+
+
+def first_read_ns(waves, wake, read, vdd):
+    """Wake to the last dout bit reaching the first read's word; dout starts at its complement."""
+    time = waves["time"]
+    scheduled, address, word = read
+    edge = clock_edge(waves, scheduled, vdd)
+    latest = None
+    for bit in range(BITS):
+        one = bool((word >> bit) & 1)
+        found = crossings(time, wave(waves, f"dout{bit}"), vdd / 2, rising=one)
+        found = found[(found > edge) & (found < edge + PERIOD_NS * 1e-9)]
+        if len(found) == 0:
+            raise MeasureError(f"dout{bit} makes no edge on the first read after wake "
+                               f"(address {address} at {scheduled} ns)")
+        latest = found[0] if latest is None else max(latest, found[0])
+    return latest - wake
+
+
+def read_errors(waves, reads, vdd):
+    """Bits that differ from the expected word half a period after each read edge."""
+    time = waves["time"]
+    errors = 0
+    for scheduled, address, word in reads:
+        edge = clock_edge(waves, scheduled, vdd)
+        if value_at(time, wave(waves, "ready"), edge) < vdd / 2:
+            raise MeasureError(f"read of {address} at {scheduled} ns while ready is low")
+        sample = edge + (PERIOD_NS - 0.5) * 1e-9
+        for bit in range(BITS):
+            level = value_at(time, wave(waves, f"dout{bit}"), sample) > vdd / 2
+            if level != bool((word >> bit) & 1):
+                errors += 1
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float,
+                        default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
+    args = parser.parse_args(argv)
+    if not args.dir or args.vdd is None:
+        parser.error("needs the run folder (--dir or SIGNOFF_DIR) and the supply (--vdd or SIGNOFF_VDD)")
+
+    try:
+        folder = Path(args.dir)
+        downs = load_schedule(folder / "run.log")
+        errors = 0
+        wakes = []
+        for number in sorted(downs):
+            entry = downs[number]
+            print(f"power-down {number}: reading waves_{number}.txt", file=sys.stderr)
+            waves = load_waves(folder / f"waves_{number}.txt")
+            wake = wake_time(waves, *entry["wake"], args.vdd)
+            wakes.append(first_read_ns(waves, wake, entry["reads"][0], args.vdd))
+            errors += read_errors(waves, entry["reads"], args.vdd)
+        print(f"errors = {errors}")
+        for value in wakes:
+            print(f"wake_ns = {value * 1e9:.3f}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Synthetic retention waveforms with known wake times and errors."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from make_macro_waves import BITS, EDGES_NS, VDD, ramp_wave, sample, write_waves  # noqa: E402
+
+RESET_RELEASE_NS = 4.0
+
+
+def power_down(words, delays, wrong=None, missing=None):
+    """Reads at EDGES_NS, dout starting at the complement of the first word."""
+    columns = {}
+    clock = []
+    for edge in EDGES_NS:
+        clock += [(edge, VDD), (edge + 10.0, 0.0)]
+    columns["v(clk)"] = ramp_wave(0.0, clock)
+    columns["v(ready)"] = ramp_wave(VDD, [])
+    columns["v(rst_n)"] = ramp_wave(0.0, [(RESET_RELEASE_NS, VDD)])
+    for bit in range(BITS):
+        level = VDD * (1 - ((words[0] >> bit) & 1))
+        start = level
+        changes = []
+        for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
+            new = VDD * ((word >> bit) & 1)
+            if wrong == (read, bit):
+                new = VDD - new
+            if missing == (read, bit):
+                continue
+            if new != level:
+                changes.append((edge + delays[read][bit], new))
+                level = new
+        columns[f"v(dout{bit})"] = ramp_wave(start, changes)
+    return sample(columns)
+
+
+def write_log(path, downs):
+    lines = ["ngspice log stand-in"]
+    for number, (kind, when, words) in enumerate(downs, start=1):
+        lines.append(f"expect retention {number} wake {kind} {when:.4f}")
+        for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
+            lines.append(f"expect retention {number} read {edge:.4f} {read} {word:04x}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def flat(value):
+    return [[value] * BITS for _ in EDGES_NS]
+
+
+def case(name, first, second):
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    write_waves(folder / "waves_1.txt", power_down(*first[2:]))
+    write_waves(folder / "waves_2.txt", power_down(*second[2:]))
+    write_log(folder / "run.log", [(first[0], first[1], first[2]), (second[0], second[1], second[2])])
+
+
+def main():
+    words = [0xA5C3, 0x5A3C, 0x0FF0]
+    complement = [~word & 0xFFFF for word in words]
+
+    # Wake by clock at 10 ns, bit 0 last at 3.0 ns; wake by reset at 4 ns, bit 15 last at 2.5 ns
+    first_delays = flat(2.0)
+    first_delays[0][0] = 3.0
+    second_delays = flat(2.0)
+    second_delays[0][15] = 2.5
+    case("retention_clean", ("clk", 10.0, words, first_delays),
+         ("rst_n", RESET_RELEASE_NS, complement, second_delays))
+
+    # Same, with the late bits swapped between the two power-downs
+    first_delays = flat(2.0)
+    first_delays[0][15] = 3.0
+    second_delays = flat(2.0)
+    second_delays[0][0] = 2.5
+    case("retention_swapped", ("clk", 10.0, words, first_delays),
+         ("rst_n", RESET_RELEASE_NS, complement, second_delays))
+
+    # Bit 6 of the third read after the second wake settles wrong
+    case("retention_wrong_bit", ("clk", 10.0, words, flat(2.0)),
+         ("rst_n", RESET_RELEASE_NS, complement, flat(2.0), (2, 6)))
+
+    # Bit 3 never moves on the first read after the first wake
+    case("retention_missing_edge", ("clk", 10.0, words, flat(2.0), None, (0, 3)),
+         ("rst_n", RESET_RELEASE_NS, complement, flat(2.0)))
+    print("wrote retention_clean, retention_swapped, retention_wrong_bit, retention_missing_edge")
+
+
+if __name__ == "__main__":
+    main()

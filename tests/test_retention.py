@@ -1,0 +1,86 @@
+"""Tests of the retention measurement."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "measure" / "retention.py"
+VDD = "1.8"
+
+
+def run(folder, vdd=VDD):
+    return subprocess.run([sys.executable, str(SCRIPT), "--dir", str(folder), "--vdd", vdd],
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, number = line.partition(" = ")
+        values.setdefault(name, []).append(float(number))
+    return values
+
+
+def test_clean_run_gives_both_wake_times():
+    result = run(CASES / "retention_clean")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["errors"] == [0]
+    assert values["wake_ns"] == pytest.approx([3.0, 8.5], abs=0.01)
+
+
+def test_latest_bit_found_in_either_order():
+    result = run(CASES / "retention_swapped")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["wake_ns"] == pytest.approx([3.0, 8.5], abs=0.01)
+
+
+def test_wrong_bit_after_reset_wake_counts_one_error():
+    result = run(CASES / "retention_wrong_bit")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["errors"] == [1]
+
+
+def test_missing_edge_gives_no_value():
+    result = run(CASES / "retention_missing_edge")
+    assert result.returncode != 0
+    assert "wake_ns" not in result.stdout
+    assert "no edge" in result.stderr
+
+
+def test_missing_second_waves_fail(tmp_path):
+    shutil.copy(CASES / "retention_clean" / "run.log", tmp_path)
+    shutil.copy(CASES / "retention_clean" / "waves_1.txt", tmp_path)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "waves_2.txt" in result.stderr
+
+
+def test_garbled_waves_fail(tmp_path):
+    for name in ("run.log", "waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    lines = (tmp_path / "waves_2.txt").read_text().splitlines()
+    lines[5] = lines[5].replace(" ", " x", 1)
+    (tmp_path / "waves_2.txt").write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_garbled_schedule_line_fails(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    text = (CASES / "retention_clean" / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("wake rst_n", "wake reset", 1))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "unparsed" in result.stderr
+
+
+def test_doubled_supply_fails():
+    result = run(CASES / "retention_clean", vdd="3.6")
+    assert result.returncode != 0
