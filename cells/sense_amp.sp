@@ -3,23 +3,23 @@
 .subckt sense_amp bl blb se sa_pre_n dout vdd vss
 
 * input pair
-xin_bl  int   bl  comm vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ largest area within the 15 fF bitline load, sets most of the offset
-xin_blb int_b blb comm vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matches xin_bl
+xin_bl  int   bl  comm vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 1.6 um2 is the most area the 15 fF bitline load allows, short and wide for a low overdrive
+xin_blb int_b blb comm vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ matches xin_bl
 
 * tail
-xtail comm se vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the first cut, so comm stays up and the pair integrates at lower overdrive
+xtail comm se vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long channel limits the current, so comm stays up and the pair gains over the latch mismatch
 
 * cross-coupled latch
-xlatch_n   out   out_b int   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, a longer one regenerates too slowly at ss
-xlatch_n_b out_b out   int_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_n
-xlatch_p   out   out_b vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for regeneration speed at ss, width for area
+xlatch_n   out   out_b int   vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.9 um2 against mismatch, minimum length so it still regenerates fast
+xlatch_n_b out_b out   int_b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xlatch_n
+xlatch_p   out   out_b vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for regeneration speed, conducts only after the split has grown
 xlatch_p_b out_b out   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xlatch_p
 
 * latch precharge
-xpre       out   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores out within the precharge phase
-xpre_b     out_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xpre
-xpre_int   int   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only clears the last decision from int
-xpre_int_b int_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xpre_int
+xpre       out   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ restores the wider latch drains in a 0.5 ns precharge at ss, so no decision carries over
+xpre_b     out_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches xpre
+xpre_int   int   sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores the larger int node within 0.5 ns at ss, so no decision carries over
+xpre_int_b int_b sa_pre_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xpre_int
 
 * Buffer the latch nodes so that the hold latch state never loads one side more.
 xset_n   set   out   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong pull-down puts the threshold low, below the common dip
