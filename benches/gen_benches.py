@@ -260,9 +260,9 @@ def macro_rw():
     return "\n".join(lines)
 
 
-def macro_read():
+def macro_read(netlist_path):
+    # Start ready, as after a completed reset, to keep the run short
     stimulus = Stimulus()
-    stimulus.reset()
 
     # Set dout to the complement first, then alternate rows 0 and 15.
     stimulus.read(15, ~READ_WORD & MASK, timed=False)
@@ -280,6 +280,8 @@ def macro_read():
     nodes = save_list(bitline_nodes())
     lines = header("macro_read: alternate reads of rows 0 and 15, access time and split")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
+    lines += ["", "* sequencer ready after a completed reset"]
+    lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* row 0 holds the word, row 15 its complement"]
     lines += cell_ic(row_word)
     lines += [
@@ -296,9 +298,9 @@ def macro_read():
     return "\n".join(lines)
 
 
-def macro_power():
+def macro_power(netlist_path):
+    # Start ready, as after a completed reset, to keep the run short
     stimulus = Stimulus()
-    stimulus.reset()
     first = len(stimulus.cycles)
 
     # Alternate a write and a read of word 0, flipping its data each write.
@@ -317,6 +319,8 @@ def macro_power():
     nodes = save_list(["v(vdd)", "i(vdd)"])
     lines = header("macro_power: alternating reads and writes of opposite data")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
+    lines += ["", "* sequencer ready after a completed reset"]
+    lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* word 0 starts at the complement of its first write"]
     lines += cell_ic(lambda row: ~READ_WORD & MASK if row == 0 else stored_word(row))
     lines += [
@@ -342,9 +346,11 @@ def macro_power():
 FLOP_ONE = {"a_1283_21#": "0", "a_1108_47#": "{vdd}"}
 FLOP_ZERO = {"a_1283_21#": "{vdd}", "a_1108_47#": "0"}
 
-# Sequencer state of a macro asleep after a completed reset
+# Sequencer states after a completed reset: asleep, or awake and ready
 ASLEEP_STATE = {"asleep": FLOP_ONE, "ready": FLOP_ZERO,
                 "reset_pipe0": FLOP_ONE, "reset_pipe1": FLOP_ONE}
+READY_STATE = {"asleep": FLOP_ZERO, "ready": FLOP_ONE,
+               "reset_pipe0": FLOP_ONE, "reset_pipe1": FLOP_ONE}
 
 
 def flop_instances(netlist_path):
@@ -357,10 +363,10 @@ def flop_instances(netlist_path):
     return drivers
 
 
-def sequencer_ic(netlist_path):
+def sequencer_ic(netlist_path, state):
     drivers = flop_instances(netlist_path)
     lines = []
-    for net, nodes in ASLEEP_STATE.items():
+    for net, nodes in state.items():
         if net not in drivers:
             raise SystemExit(f"gen_benches: no dfrtp_1 drives {net} in {netlist_path}")
         lines.append(".ic " + " ".join(f"v(xdut.xseq.{drivers[net]}.{node})={level}"
@@ -431,7 +437,7 @@ def macro_retention(netlist_path):
     lines += [".param pattern=0", ""]
     lines += drivers(merged, runs[0][0].clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer asleep after a completed reset"]
-    lines += sequencer_ic(netlist_path)
+    lines += sequencer_ic(netlist_path, ASLEEP_STATE)
     lines += ["", "* cells hint their state to the operating point, which settles vdda",
               "* with the switch off; pattern 1 stores the complement"]
     lines += cell_ic(lambda row: stored_word(row), pattern_param="pattern", card=".nodeset")
@@ -474,8 +480,8 @@ def macro_retention(netlist_path):
 def main():
     here = Path(__file__).resolve().parent
     netlist = here.parent / "build" / "rtl" / "sram_sequencer.spice"
-    for name, text in (("macro_rw", macro_rw()), ("macro_read", macro_read()),
-                       ("macro_power", macro_power()),
+    for name, text in (("macro_rw", macro_rw()), ("macro_read", macro_read(netlist)),
+                       ("macro_power", macro_power(netlist)),
                        ("macro_retention", macro_retention(netlist))):
         (here / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")

@@ -1,5 +1,8 @@
 * sa_offset: sense-amplifier input offset by bisection
 
+* The bisection resolves tens of microvolts, so the tolerance is tighter than the default
+.option reltol=1e-4
+
 .param dv=0.06
 .param drop_bl={max(-dv, 0)}
 .param drop_blb={max(dv, 0)}
