@@ -18,7 +18,7 @@ macro/column.sp macro/sram16x16.sp &: macro/gen_netlists.py
 # Whole-macro testbenches
 benches: benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp
 
-benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp &: benches/gen_benches.py
+benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp &: benches/gen_benches.py $(RTL_BUILD)/sram_sequencer.spice
 	$(PYTHON) benches/gen_benches.py
 
 # Unit tests and the sequencer bench

@@ -71,12 +71,6 @@ module sram_sequencer (
       read_active  <= access & ~we;
     end
 
-  // Latch write data
-  // The latches are open while the clock is low and hold through the high
-  // phase, which is the only time wen can drive the bitlines.
-  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
-    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din[bit_index]), .GATE_N(clk_buf), .Q(din_q[bit_index]));
-  end
 
   // Predecode address
   always_comb begin
@@ -144,6 +138,13 @@ module sram_sequencer (
   // lets wen fall before the precharge returns.
   sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
   sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
+
+  // Latch write data
+  // The latches close at the rising edge and open only once clk_d2 has
+  // fallen, after wen, so new data never reaches a cell still being written.
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
+    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din[bit_index]), .GATE_N(clk_any), .Q(din_q[bit_index]));
+  end
 
   // Gate access strobes
   sky130_fd_sc_hd__and2_1 wl_and    (.A(clk_d), .B(active),       .X(wl_gate));

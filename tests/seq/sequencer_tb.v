@@ -218,6 +218,11 @@ module sequencer_tb;
     end
   end
 
+  // Watch write data against the write strobe
+  always @(din_q)
+    if (checking && wen === 1'b1)
+      fail($sformatf("din_q changes to %h while wen is high", din_q));
+
   always @(posedge wen) begin
     wen_rise = $realtime;
     check_rise(m_write, wen_pulses, "wen");
@@ -321,7 +326,10 @@ module sequencer_tb;
       #(period / 4) clk = 1'b1;
       #(period / 4) sample_high;
       #(period / 4) clk = 1'b0;
-      #(period / 4) sample_low;
+
+      // Move din just after the falling edge, the earliest change the pins allow
+      #0.05 din = ~d;
+      #(period / 4 - 0.05) sample_low;
     end
   endtask
 
