@@ -162,15 +162,21 @@ def bitline_split(waves, reads, vdd):
     return min(splits)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split"])
+def run_arguments(parser, argv):
+    """Run folder and supply, from the command line or from signoff's environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float,
                         default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
     args = parser.parse_args(argv)
     if not args.dir or args.vdd is None:
         parser.error("needs the run folder (--dir or SIGNOFF_DIR) and the supply (--vdd or SIGNOFF_VDD)")
+    return args
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split"])
+    args = run_arguments(parser, argv)
 
     try:
         folder = Path(args.dir)

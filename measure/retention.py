@@ -2,7 +2,6 @@
 """Read errors and wake time of the retention bench's power-downs."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from macro_waves import (BITS, PERIOD_NS, MeasureError, clock_edge, crossings,  # noqa: E402
-                         load_waves, value_at, wave)
+                         load_waves, read_errors, run_arguments, wave)
 
 WAKE = re.compile(r"^expect retention (\d+) wake (clk|rst_n) (\S+)\s*$")
 READ = re.compile(r"^expect retention (\d+) read (\S+) (\d+) ([0-9a-fA-F]{4})\s*$")
@@ -73,30 +72,8 @@ def first_read_ns(waves, wake, read, vdd):
     return latest - wake
 
 
-def read_errors(waves, reads, vdd):
-    """Bits that differ from the expected word half a period after each read edge."""
-    time = waves["time"]
-    errors = 0
-    for scheduled, address, word in reads:
-        edge = clock_edge(waves, scheduled, vdd)
-        if value_at(time, wave(waves, "ready"), edge) < vdd / 2:
-            raise MeasureError(f"read of {address} at {scheduled} ns while ready is low")
-        sample = edge + (PERIOD_NS - 0.5) * 1e-9
-        for bit in range(BITS):
-            level = value_at(time, wave(waves, f"dout{bit}"), sample) > vdd / 2
-            if level != bool((word >> bit) & 1):
-                errors += 1
-    return errors
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float,
-                        default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
-    args = parser.parse_args(argv)
-    if not args.dir or args.vdd is None:
-        parser.error("needs the run folder (--dir or SIGNOFF_DIR) and the supply (--vdd or SIGNOFF_VDD)")
+    args = run_arguments(argparse.ArgumentParser(description=__doc__), argv)
 
     try:
         folder = Path(args.dir)
@@ -109,7 +86,8 @@ def main(argv=None):
             waves = load_waves(folder / f"waves_{number}.txt")
             wake = wake_time(waves, *entry["wake"], args.vdd)
             wakes.append(first_read_ns(waves, wake, entry["reads"][0], args.vdd))
-            errors += read_errors(waves, entry["reads"], args.vdd)
+            reads = [(scheduled, address, word, True) for scheduled, address, word in entry["reads"]]
+            errors += read_errors(waves, reads, args.vdd)
         print(f"errors = {errors}")
         for value in wakes:
             print(f"wake_ns = {value * 1e9:.3f}")
