@@ -66,6 +66,23 @@ the same mismatch draw. The settled array supply is 1.19 V at tt, 0.92 to
 and it does not move during the power-down. The retention current printed is
 the whole macro's supply current in sleep, which bounds the array's own.
 
+## Waveforms
+
+![read at ff](doc/read_ff.png)
+
+A read of word 0 after word 15 in macro_read at ff (schematic). se fires about
+1.3 ns after the clock pin and cuts the wordline, and dout follows within
+0.2 ns. The low bitline keeps falling for a while after the cut, so the split
+is far larger than the sense amplifier needs (see the failures list). The run
+was made before the write-data latch fix, which does not touch the read path.
+
+![wake at tt](doc/wake_tt.png)
+
+The array supply through both wakes of macro_retention at tt (schematic,
+nominal). It sits at 1.19 V through the power-down and returns to VDD within a
+few nanoseconds of the switch turning on. The plots are written by
+`doc/plots.py` from a run folder.
+
 ## Pins
 
 | pin | direction | function |
