@@ -71,7 +71,6 @@ module sram_sequencer (
       read_active  <= access & ~we;
     end
 
-
   // Predecode address
   always_comb begin
     pd_a_next = pd_a;
@@ -132,10 +131,10 @@ module sram_sequencer (
   sky130_fd_sc_hd__clkdlybuf4s25_1 late_delay2 (.A(late_chain[1]), .X(clk_d2));
 
   // Latch precharge enable
-  // The latch is open only while clk_buf and clk_d2 are both low, so a
-  // change of asleep reaches pre_n at the next cycle and never cuts a pulse.
-  // Reset enters through D and not as a clear, so a reset during a write
-  // lets wen fall before the precharge returns.
+  // The latch is open only while clk_buf and clk_d2 are both low, so a wake
+  // reaches pre_n at the next cycle and never cuts a pulse. Reset enters
+  // through D and not as a clear, so a reset during a write lets wen fall
+  // before the precharge returns.
   sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
   sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
 
