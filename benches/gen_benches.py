@@ -414,18 +414,17 @@ def retention_stimulus(pattern):
         stimulus.cycle(sleep=0, rst_n=0)
         stimulus.idle(RESET_WAKE_EDGES)
         wake = ("rst_n", stimulus.edge_ns(1) - PERIOD_NS / 2)
-    first = len(stimulus.cycles)
     for address in range(ROWS):
         stimulus.read(address, word(address))
     stimulus.idle(1)
-    return stimulus, wake, first, word
+    return stimulus, wake
 
 
 def macro_retention(netlist_path):
     runs = [retention_stimulus(0), retention_stimulus(1)]
     # Pad the shorter schedule so both share one clock
     length = max(len(run[0].cycles) for run in runs)
-    for stimulus, *_ in runs:
+    for stimulus, _ in runs:
         stimulus.idle(length - len(stimulus.cycles))
     merged = Merged(runs[0][0], runs[1][0])
     stop_ns = runs[0][0].stop_ns()
@@ -450,7 +449,7 @@ def macro_retention(netlist_path):
         hold_b = f"{{vdd*(pattern == {1 - one})}}"
         lines.append(f".ic v(xdut.xcol{bit}.xsa.hold)={hold} v(xdut.xcol{bit}.xsa.hold_b)={hold_b}")
     lines += ["", ".control"]
-    for index, (stimulus, wake, first, _) in enumerate(runs, start=1):
+    for index, (stimulus, wake) in enumerate(runs, start=1):
         if index > 1:
             lines += [f"alterparam pattern = {index - 1}", "reset"]
         lines += [
