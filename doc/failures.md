@@ -92,4 +92,13 @@ takes about a minute. The expansion time grows faster than linearly with the
 count (2 s for 500 transistors, 13 s for 1,000 and 70 s for 2,000 in a test
 deck), so the benches keep the transistor count down: the write data are held
 in latches rather than flip-flops, and macro_read and macro_power start ready by
-initial condition rather than through the reset sequence.
+initial condition rather than through the reset sequence. The whole sign-off
+run still takes 58 min on 8 cores against the 30 min aim, and six jobs run at
+once so that their memory fits the machine. This stays open.
+
+## Retention current above its stretch row at ff
+
+The sign-off run measured 4.22 uA of supply current in sleep at ff (1.98 V,
+85 C) against the 2 uA stretch row. The figure is the whole macro's supply,
+so the sequencer's and the periphery's leakage are in it. Separating the array's
+share, and then the header's sizing, are still to do.
