@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import read_table, supply_from_environment  # noqa: E402
+
 CURVES = ("butterfly_q.txt", "butterfly_qb.txt")
 MIN_POINTS = 50
 MIN_SPAN = 0.5
@@ -23,36 +26,9 @@ def progress(message):
 
 def read_curve(path, forced):
     """Return the q and qb arrays of one wrdata file whose sweep drives `forced`."""
-    if not os.path.isfile(path):
-        raise CurveError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise CurveError(f"{path}: empty")
-
-    # locate the columns by name
-    header = [name.lower() for name in lines[0]]
-    if "v(q)" not in header or "v(qb)" not in header:
-        raise CurveError(f"{path}: header lacks v(q) and v(qb)")
-    column_q = header.index("v(q)")
-    column_qb = header.index("v(qb)")
-
-    # parse the rows
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise CurveError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CurveError(f"{path}:{number}: not a number")
-    if len(rows) < MIN_POINTS:
-        raise CurveError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path}: non-finite value")
-    q = data[:, column_q]
-    qb = data[:, column_qb]
+    columns = read_table(path, ("v(q)", "v(qb)"), MIN_POINTS, CurveError)
+    q = columns["v(q)"]
+    qb = columns["v(qb)"]
 
     # check the sweep
     sweep = q if forced == "q" else qb
@@ -109,16 +85,6 @@ def read_snm(folder, supply=None):
     return min(upper_left, lower_right), upper_left, lower_right
 
 
-def supply_from_environment():
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise CurveError(f"SIGNOFF_VDD is not a number: {text!r}")
-
-
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -126,7 +92,7 @@ def main(argv):
         return 2
     progress(f"reading butterfly curves in {folder}")
     try:
-        snm, upper_left, lower_right = read_snm(folder, supply_from_environment())
+        snm, upper_left, lower_right = read_snm(folder, supply_from_environment(CurveError))
     except CurveError as error:
         progress(f"error: {error}")
         return 1

@@ -6,6 +6,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wrdata import read_table, supply_from_environment  # noqa: E402
+
 RAMPS = "write_ramp.txt"
 COLUMNS = ("time", "v(bl)", "v(blb)", "v(q)", "v(qb)")
 MIN_POINTS = 50
@@ -25,33 +28,7 @@ def progress(message):
 
 def read_ramps(path):
     """Return a dict of arrays, one for each column of the wrdata file."""
-    if not os.path.isfile(path):
-        raise RampError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise RampError(f"{path}: empty")
-
-    # locate the columns by name
-    header = [name.lower() for name in lines[0]]
-    for name in COLUMNS:
-        if name not in header:
-            raise RampError(f"{path}: header lacks {name}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise RampError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise RampError(f"{path}:{number}: not a number")
-    if len(rows) < MIN_POINTS:
-        raise RampError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RampError(f"{path}: non-finite value")
-    ramps = {name: data[:, header.index(name)] for name in COLUMNS}
+    ramps = read_table(path, COLUMNS, MIN_POINTS, RampError)
     if np.any(np.diff(ramps["time"]) <= 0):
         raise RampError(f"{path}: time does not rise monotonically")
     return ramps
@@ -110,16 +87,6 @@ def write_levels(ramps, expected_supply=None):
     return level_bl, level_blb
 
 
-def supply_from_environment():
-    text = os.environ.get("SIGNOFF_VDD")
-    if not text:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise RampError(f"SIGNOFF_VDD is not a number: {text!r}")
-
-
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -128,7 +95,7 @@ def main(argv):
     path = os.path.join(folder, RAMPS)
     progress(f"reading bitline ramps in {path}")
     try:
-        level_bl, level_blb = write_levels(read_ramps(path), supply_from_environment())
+        level_bl, level_blb = write_levels(read_ramps(path), supply_from_environment(RampError))
     except RampError as error:
         progress(f"error: {error}")
         return 1
