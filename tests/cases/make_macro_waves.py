@@ -34,22 +34,16 @@ def sample(corners):
     return columns
 
 
-def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None):
-    """words: one word a read; dout_delays[read][bit]: ns after the edge."""
+def read_columns(words, dout_delays, missing=None, wrong=None):
+    """Clock, ready and dout waves of reads at EDGES_NS, dout starting at the complement of the first word."""
     columns = {}
-
     clock = []
     for edge in EDGES_NS:
         clock += [(edge, VDD), (edge + 10.0, 0.0)]
     columns["v(clk)"] = ramp_wave(0.0, clock)
     columns["v(ready)"] = ramp_wave(VDD, [])
-    columns["v(xdut.se)"] = ramp_wave(
-        0.0, [(edge + step, level) for edge in EDGES_NS
-                    for step, level in ((se_delay_ns, VDD), (10.5, 0.0))])
-
-    # Start dout at the complement of the first word.
     for bit in range(BITS):
-        level = VDD * (1 - ((words[0] >> bit) & 1))
+        start = level = VDD * (1 - ((words[0] >> bit) & 1))
         changes = []
         for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
             new = VDD * ((word >> bit) & 1)
@@ -60,8 +54,18 @@ def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None)
             if new != level:
                 changes.append((edge + dout_delays[read][bit], new))
                 level = new
-        start = VDD * (1 - ((words[0] >> bit) & 1))
         columns[f"v(dout{bit})"] = ramp_wave(start, changes)
+    return columns
+
+
+def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None):
+    """words: one word a read; dout_delays[read][bit]: ns after the edge."""
+    reads = read_columns(words, dout_delays, missing, wrong)
+    columns = {"v(clk)": reads.pop("v(clk)"), "v(ready)": reads.pop("v(ready)")}
+    columns["v(xdut.se)"] = ramp_wave(
+        0.0, [(edge + step, level) for edge in EDGES_NS
+                    for step, level in ((se_delay_ns, VDD), (10.5, 0.0))])
+    columns.update(reads)
 
     # Bitlines: precharged, the low side droops by the split until the edge.
     for bit in range(BITS):

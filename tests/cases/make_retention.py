@@ -7,34 +7,17 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from make_macro_waves import BITS, EDGES_NS, VDD, ramp_wave, sample, write_waves  # noqa: E402
+from make_macro_waves import BITS, EDGES_NS, VDD, ramp_wave, read_columns, sample, write_waves  # noqa: E402
 
 RESET_RELEASE_NS = 4.0
 
 
 def power_down(words, delays, wrong=None, missing=None):
     """Reads at EDGES_NS, dout starting at the complement of the first word."""
-    columns = {}
-    clock = []
-    for edge in EDGES_NS:
-        clock += [(edge, VDD), (edge + 10.0, 0.0)]
-    columns["v(clk)"] = ramp_wave(0.0, clock)
-    columns["v(ready)"] = ramp_wave(VDD, [])
+    reads = read_columns(words, delays, missing, wrong)
+    columns = {"v(clk)": reads.pop("v(clk)"), "v(ready)": reads.pop("v(ready)")}
     columns["v(rst_n)"] = ramp_wave(0.0, [(RESET_RELEASE_NS, VDD)])
-    for bit in range(BITS):
-        level = VDD * (1 - ((words[0] >> bit) & 1))
-        start = level
-        changes = []
-        for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
-            new = VDD * ((word >> bit) & 1)
-            if wrong == (read, bit):
-                new = VDD - new
-            if missing == (read, bit):
-                continue
-            if new != level:
-                changes.append((edge + delays[read][bit], new))
-                level = new
-        columns[f"v(dout{bit})"] = ramp_wave(start, changes)
+    columns.update(reads)
     return sample(columns)
 
 
