@@ -1,13 +1,15 @@
 # sram16x16 build
 
 PYTHON ?= python3
+LAYOUT_BUILD := build/layout
+LAYOUT_SOURCES := $(wildcard layout/*.py)
 YOSYS ?= yosys
 RTL_BUILD := build/rtl
 SEQUENCER_SOURCES := rtl/sram_sequencer.sv rtl/synth.tcl
 
-.PHONY: all clean netlists benches test
+.PHONY: all clean netlists benches layout test crossings
 
-all: $(RTL_BUILD)/sram_sequencer.spice netlists benches
+all: $(RTL_BUILD)/sram_sequencer.spice netlists benches layout
 
 # Column and macro netlists
 netlists: macro/column.sp macro/sram16x16.sp
@@ -20,6 +22,13 @@ benches: benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benche
 
 benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp &: benches/gen_benches.py $(RTL_BUILD)/sram_sequencer.spice
 	$(PYTHON) benches/gen_benches.py
+
+# Drawn column
+layout: $(LAYOUT_BUILD)/column.gds
+
+$(LAYOUT_BUILD)/column.gds: $(LAYOUT_SOURCES)
+	@mkdir -p $(LAYOUT_BUILD)
+	$(PYTHON) layout/column.py $@
 
 # Unit tests and the sequencer bench
 test: $(RTL_BUILD)/sram_sequencer.spice
@@ -35,4 +44,20 @@ $(RTL_BUILD)/sram_sequencer.spice: $(RTL_BUILD)/sram_sequencer.json rtl/verilog_
 	$(PYTHON) rtl/verilog_to_spice.py $< $@
 
 clean:
-	rm -rf build/rtl
+	rm -rf build/rtl build/layout
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_JOBS ?= 5
+
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings_column.toml column_read column_offset --corner $(CROSSINGS) \
+	  -j $(CROSSING_JOBS) --out build/crossings/column > build/crossings/column.log 2>&1; \
+	  status=$$?; cat build/crossings/column.log; exit $$status
+	signoff sim crossings/crossings_sram16x16.toml cell_snm cell_write sa_offset macro_read macro_rw \
+	  --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/sram16x16 > build/crossings/sram16x16.log 2>&1; \
+	  status=$$?; cat build/crossings/sram16x16.log; exit $$status
+	signoff sim crossings/crossings_sram16x16.toml macro_retention --samples 0 \
+	  --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/retention > build/crossings/retention.log 2>&1; \
+	  status=$$?; cat build/crossings/retention.log; exit $$status
