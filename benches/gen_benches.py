@@ -5,14 +5,15 @@ from pathlib import Path
 
 ROWS = 16
 BITS = 16
-PERIOD_NS = 20.0
 EDGE_NS = 0.15
-START_NS = 10.0
+START_NS = 5.0
 MAX_STEP = "100p"
 
-# Reset held over two edges, then two synchronizer edges and the wake count.
-RESET_CYCLES = 2
-READY_CYCLES = 7
+# Clock periods: 50 MHz for power, and the fastest clock the pattern benches
+# hold at ss (a 5 ns high phase for a whole read, a 5 ns low phase for the
+# precharge after clk_d2 falls).
+POWER_PERIOD_NS = 20.0
+FAST_PERIOD_NS = 10.0
 
 # Eight words and their complements, so the 16 words are distinct.
 BASE_WORDS = [0xA5C3, 0x3C96, 0x0FF0, 0x5A69, 0xC3A5, 0x6996, 0xF00F, 0x9C36]
@@ -22,8 +23,11 @@ MASK = (1 << BITS) - 1
 INPUTS = (["cs", "we", "sleep", "rst_n"] + [f"addr{bit}" for bit in range(4)]
           + [f"din{bit}" for bit in range(BITS)])
 
+# The power-down, and the wake edges at the power bench's clock, so wake_ns
+# keeps the wake count of a 50 MHz clock.
 RETENTION_SLEEP_NS = 10000.0
-RETENTION_MAX_STEP = "5n"
+RETENTION_MAX_STEP = "1u"
+WAKE_PERIOD_NS = 20.0
 
 # Edges from the wake edge to the first access, and from reset to it
 WAKE_EDGES = 4
@@ -42,8 +46,10 @@ def bit_of(word, bit):
 class Stimulus:
     """Cycle-by-cycle input values, typed out as PWL sources."""
 
-    def __init__(self, **initial):
+    def __init__(self, period_ns, **initial):
+        self.period_ns = period_ns
         self.cycles = []
+        self.periods = []
         self.expect = []
         self.pauses = {}
         self.initial = initial
@@ -51,25 +57,22 @@ class Stimulus:
     def defaults(self):
         return {"cs": 0, "we": 0, "sleep": 0, "rst_n": 1, "addr": 0, "din": 0}
 
-    def cycle(self, **pins):
+    def cycle(self, period_ns=None, **pins):
         values = self.defaults()
         values.update(pins)
         self.cycles.append(values)
+        self.periods.append(period_ns or self.period_ns)
         return len(self.cycles) - 1
 
-    def idle(self, count, **pins):
+    def idle(self, count, period_ns=None, **pins):
         for _ in range(count):
-            self.cycle(**pins)
-
-    def reset(self):
-        self.idle(RESET_CYCLES, rst_n=0)
-        self.idle(READY_CYCLES)
+            self.cycle(period_ns, **pins)
 
     def write(self, address, word):
         self.cycle(cs=1, we=1, addr=address, din=word)
 
-    def read(self, address, word, timed=True):
-        index = self.cycle(cs=1, we=0, addr=address)
+    def read(self, address, word, timed=True, period_ns=None):
+        index = self.cycle(period_ns, cs=1, we=0, addr=address)
         self.expect.append((index, address, word, timed))
 
     def pause(self, length_ns):
@@ -79,7 +82,12 @@ class Stimulus:
 
     def edge_ns(self, index):
         paused = sum(length for start, length in self.pauses.items() if start <= index)
-        return START_NS + index * PERIOD_NS + paused
+        return START_NS + sum(self.periods[:index]) + paused
+
+    def change_ns(self, index):
+        """Inputs change at the falling edge before the edge that samples them."""
+        before = self.periods[index - 1] if index > 0 else self.periods[0]
+        return self.edge_ns(index) - before / 2
 
     def pin_levels(self, values):
         levels = {
@@ -101,7 +109,6 @@ class Stimulus:
         return level
 
     def pwl(self, pin):
-        # Inputs change half a period before the edge that samples them.
         points = []
         level = None
         if self.initial:
@@ -109,7 +116,7 @@ class Stimulus:
             points.append((0.0, level))
         for index, values in enumerate(self.cycles):
             new = self.pin_levels(values)[pin]
-            when = self.edge_ns(index) - PERIOD_NS / 2
+            when = self.change_ns(index)
             if level is None:
                 points.append((0.0, new))
             elif new != level:
@@ -120,9 +127,9 @@ class Stimulus:
 
     def clock_pwl(self):
         points = [(0.0, 0)]
-        for index in range(len(self.cycles)):
+        for index, period in enumerate(self.periods):
             rise = self.edge_ns(index)
-            fall = rise + PERIOD_NS / 2
+            fall = rise + period / 2
             points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1),
                        (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
         return points
@@ -164,7 +171,7 @@ def macro_instance():
     data_in = " ".join(f"din{bit}" for bit in range(BITS))
     data_out = " ".join(f"dout{bit}" for bit in range(BITS))
     lines = ["* macro under test", f"xdut clk rst_n cs we sleep {address} {data_in} "
-             f"{data_out} ready vdd 0 sram16x16", "",
+             f"{data_out} ready vdd vdd_array 0 sram16x16", "",
              "* dout loads: a kit flip-flop input each"]
     for bit in range(BITS):
         lines.append(f"xload{bit} 0 dout{bit} 0 0 vddb vddb load_q{bit} "
@@ -180,29 +187,51 @@ def header(title):
         ".include $ROOT/macro/column.sp",
         ".include $ROOT/macro/sram16x16.sp",
         "",
-        "* macro supply and the bench's own driver supply",
+        "* macro supplies, core and array, and the bench's own driver supply",
         "vdd vdd 0 {vdd}",
+        "vdd_array vdd_array 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "",
     ]
 
 
-def cell_ic(word_of_row, pattern_param=None, card=".ic"):
-    """Initial states of every cell, one line a cell."""
+def cell_ic(words):
+    """Initial state of the cells of the rows in words, both nodes of each cell.
+
+    With q alone set, the operating point of the macro on the extracted column
+    missed direct convergence and took about 350 iterations of gmin stepping;
+    with both nodes set it converges in about 70. Every .ic node costs time in
+    every iteration, so only the rows in words are set.
+    """
     lines = []
-    for row in range(ROWS):
-        word = word_of_row(row)
+    for row, word in sorted(words.items()):
         for bit in range(BITS):
             one = bit_of(word, bit)
-            if pattern_param is None:
-                q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
-            else:
-                level = f"{{vdd*({pattern_param} == {1 - one})}}"
-                inverse = f"{{vdd*({pattern_param} == {one})}}"
-                q, qb = level, inverse
-            lines.append(f"{card} v(xdut.xcol{bit}.q{row})={q} "
-                         f"v(xdut.xcol{bit}.qb{row})={qb}")
+            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xcol{bit}.q{row})={q} v(xdut.xcol{bit}.qb{row})={qb}")
     return lines
+
+
+def retention_cells():
+    """Hints on both nodes of every cell, the low node at ground.
+
+    The hint on the high node sits near the settled vdda of every corner
+    (0.56 to 0.71 of VDD). A hint on q alone, released in the operating
+    point, left a cell near its metastable point at sf with vdda 40 mV low.
+    """
+    lines = []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            one = bit_of(stored_word(row), bit)
+            q = f"{{0.6*vdd*(pattern == {1 - one})}}"
+            qb = f"{{0.6*vdd*(pattern == {one})}}"
+            lines.append(f".nodeset v(xdut.xcol{bit}.q{row})={q} v(xdut.xcol{bit}.qb{row})={qb}")
+    return lines
+
+
+def start_lines(words):
+    """Rows whose starting words the measurement checks in the operating point."""
+    return [f"echo \"expect start {row} {word:04x}\"" for row, word in sorted(words.items())]
 
 
 def expect_lines(stimulus):
@@ -228,9 +257,26 @@ def bitline_nodes():
     return nodes
 
 
-def macro_rw():
-    stimulus = Stimulus()
-    stimulus.reset()
+def control(stimulus, nodes, measures=(), written=None):
+    lines = [
+        "",
+        ".control",
+        "save " + " ".join(nodes),
+        f"tran 20p {stimulus.stop_ns():.1f}n 0 {MAX_STEP}",
+    ]
+    lines += list(measures)
+    lines += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata waves.txt " + " ".join(written or nodes),
+    ]
+    lines += expect_lines(stimulus)
+    return lines
+
+
+def macro_rw(netlist_path):
+    # Start ready, as after a completed reset, at the fast clock
+    stimulus = Stimulus(FAST_PERIOD_NS)
 
     # Write each word over its complement and read it straight back.
     for address in range(ROWS):
@@ -241,28 +287,21 @@ def macro_rw():
     for address in reversed(range(ROWS)):
         stimulus.read(address, stored_word(address))
 
-    nodes = save_list()
+    start = {row: ~stored_word(row) & MASK for row in range(ROWS)}
     lines = header("macro_rw: 16 words written over their complements and read back")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
+    lines += ["", "* sequencer ready after a completed reset"]
+    lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* every cell starts at the complement of the bit written to it"]
-    lines += cell_ic(lambda row: ~stored_word(row) & MASK)
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(nodes),
-        f"tran 20p {stimulus.stop_ns():.1f}n 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata waves.txt " + " ".join(nodes),
-    ]
-    lines += expect_lines(stimulus)
+    lines += cell_ic(start)
+    lines += control(stimulus, save_list()) + start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def macro_read(netlist_path):
-    # Start ready, as after a completed reset, to keep the run short
-    stimulus = Stimulus()
+    # Start ready, as after a completed reset, at the fast clock
+    stimulus = Stimulus(FAST_PERIOD_NS)
 
     # Set dout to the complement first, then alternate rows 0 and 15.
     stimulus.read(15, ~READ_WORD & MASK, timed=False)
@@ -270,38 +309,23 @@ def macro_read(netlist_path):
         stimulus.read(0, READ_WORD)
         stimulus.read(15, ~READ_WORD & MASK)
 
-    def row_word(row):
-        if row == 0:
-            return READ_WORD
-        if row == 15:
-            return ~READ_WORD & MASK
-        return stored_word(row)
-
-    nodes = save_list(bitline_nodes())
+    # Set the rows that are never selected too, because the operating point
+    # can leave an unset cell at its metastable point.
+    start = {row: stored_word(row) for row in range(ROWS)} | {0: READ_WORD, 15: ~READ_WORD & MASK}
     lines = header("macro_read: alternate reads of rows 0 and 15, access time and split")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer ready after a completed reset"]
     lines += sequencer_ic(netlist_path, READY_STATE)
-    lines += ["", "* row 0 holds the word, row 15 its complement"]
-    lines += cell_ic(row_word)
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(nodes),
-        f"tran 20p {stimulus.stop_ns():.1f}n 0 {MAX_STEP}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata waves.txt " + " ".join(nodes),
-    ]
-    lines += expect_lines(stimulus)
+    lines += ["", "* row 0 holds the word, row 15 its complement, the others the pattern"]
+    lines += cell_ic(start)
+    lines += control(stimulus, save_list(bitline_nodes())) + start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def macro_power(netlist_path):
-    # Start ready, as after a completed reset, to keep the run short
-    stimulus = Stimulus()
-    first = len(stimulus.cycles)
+    # Start ready, as after a completed reset
+    stimulus = Stimulus(POWER_PERIOD_NS)
 
     # Alternate a write and a read of word 0, flipping its data each write.
     word = READ_WORD
@@ -311,66 +335,68 @@ def macro_power(netlist_path):
         word = ~word & MASK
     last = len(stimulus.cycles)
 
-    # Average over the last eight whole cycles.
+    # Average over the last eight whole cycles, on both macro supplies.
     start_ns = stimulus.edge_ns(last - 8)
     stop_ns = stimulus.edge_ns(last)
-    stimulus.idle(1)
+    measures = [
+        f"meas tran core_current avg i(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        f"meas tran array_current avg i(vdd_array) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        f"meas tran supply_volts avg v(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        "let power = -(core_current + array_current) * supply_volts * 1e6",
+        "echo \"power_uw = $&power\"",
+    ]
 
-    nodes = save_list(["v(vdd)", "i(vdd)"])
+    start = {row: stored_word(row) for row in range(ROWS)} | {0: ~READ_WORD & MASK}
+    nodes = save_list(["v(vdd)", "i(vdd)", "i(vdd_array)"])
     lines = header("macro_power: alternating reads and writes of opposite data")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer ready after a completed reset"]
     lines += sequencer_ic(netlist_path, READY_STATE)
-    lines += ["", "* word 0 starts at the complement of its first write"]
-    lines += cell_ic(lambda row: ~READ_WORD & MASK if row == 0 else stored_word(row))
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(nodes),
-        f"tran 20p {stimulus.stop_ns():.1f}n 0 {MAX_STEP}",
-        f"meas tran supply_current avg i(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
-        f"meas tran supply_volts avg v(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
-        "let power = -supply_current * supply_volts * 1e6",
-        "echo \"power_uw = $&power\"",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata waves.txt " + " ".join(save_list()),
-    ]
-    lines += expect_lines(stimulus)
+    lines += ["", "* word 0 starts at the complement of its first write, the others at the pattern"]
+    lines += cell_ic(start)
+    lines += control(stimulus, nodes, measures, save_list()) + start_lines(start)
     lines += [".endc", ".end", ""]
-    assert first < last
     return "\n".join(lines)
 
 
-# Slave-latch nodes of the kit's dfrtp_1, for a stored 1 (Q is their inverse)
-FLOP_ONE = {"a_1283_21#": "0", "a_1108_47#": "{vdd}"}
-FLOP_ZERO = {"a_1283_21#": "{vdd}", "a_1108_47#": "0"}
+# Slave-latch storage node of each kit flop; Q follows it
+FLOP_NODES = {
+    "sky130_fd_sc_hd__dfrtp_1": "a_1108_47#",
+    "sky130_fd_sc_hd__dfrtp_4": "a_1108_47#",
+    "sky130_fd_sc_hd__dfstp_1": "a_1032_413#",
+    "sky130_fd_sc_hd__dfstp_4": "a_1028_413#",
+}
 
-# Sequencer states after a completed reset: asleep, or awake and ready
-ASLEEP_STATE = {"asleep": FLOP_ONE, "ready": FLOP_ZERO,
-                "reset_pipe0": FLOP_ONE, "reset_pipe1": FLOP_ONE}
-READY_STATE = {"asleep": FLOP_ZERO, "ready": FLOP_ONE,
-               "reset_pipe0": FLOP_ONE, "reset_pipe1": FLOP_ONE}
+# Sequencer states after a completed reset, awake and ready or asleep. Every
+# flop is set, because the operating point can leave an unset one between the
+# rails (read_active at 0.62 V at ss).
+IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0,
+              "read_active": 0, "wake_count0": 0, "wake_count1": 0,
+              "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
+              "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
+READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
+ASLEEP_STATE = {"asleep": 1, "ready": 0} | IDLE_FLOPS
 
 
 def flop_instances(netlist_path):
-    """Instance name of the dfrtp_1 that drives each net."""
+    """Instance name and cell of the kit flop that drives each net."""
     drivers = {}
     for line in Path(netlist_path).read_text().splitlines():
         words = line.split()
-        if words and words[-1] == "sky130_fd_sc_hd__dfrtp_1":
-            drivers[words[-2]] = words[0]
+        if words and words[-1] in FLOP_NODES:
+            drivers[words[-2]] = (words[0], words[-1])
     return drivers
 
 
 def sequencer_ic(netlist_path, state):
     drivers = flop_instances(netlist_path)
+    if set(drivers) != set(state):
+        raise SystemExit(f"gen_benches: the flops of {netlist_path} drive "
+                         f"{', '.join(sorted(drivers))}, not {', '.join(sorted(state))}")
     lines = []
-    for net, nodes in state.items():
-        if net not in drivers:
-            raise SystemExit(f"gen_benches: no dfrtp_1 drives {net} in {netlist_path}")
-        lines.append(".ic " + " ".join(f"v(xdut.xseq.{drivers[net]}.{node})={level}"
-                                       for node, level in nodes.items()))
+    for net, level in state.items():
+        instance, cell = drivers[net]
+        lines.append(f".ic v(xdut.xseq.{instance}.{FLOP_NODES[cell]})={level_text(level)}")
     return lines
 
 
@@ -380,6 +406,7 @@ class Merged:
     def __init__(self, first, second):
         assert len(first.cycles) == len(second.cycles)
         assert first.pauses == second.pauses
+        assert first.periods == second.periods
         self.first, self.second = first, second
 
     def pwl(self, pin):
@@ -397,8 +424,12 @@ class Merged:
 
 
 def retention_stimulus(pattern):
-    """Asleep from time 0, one power-down, wake, then read every word."""
-    stimulus = Stimulus(sleep=1)
+    """Asleep from time 0, one power-down, wake, then read every word.
+
+    Both power-downs share one clock, so the sleep wake waits two edges
+    asleep and reaches its first read at the same edge as the reset wake.
+    """
+    stimulus = Stimulus(FAST_PERIOD_NS, sleep=1)
     stimulus.pause(RETENTION_SLEEP_NS)
 
     def word(address):
@@ -406,67 +437,70 @@ def retention_stimulus(pattern):
 
     if pattern == 0:
         # Wake by sleep sampled low, reads once ready is up
-        stimulus.cycle(sleep=0)
-        stimulus.idle(WAKE_EDGES)
-        wake = ("clk", stimulus.edge_ns(0))
+        stimulus.idle(RESET_WAKE_EDGES - WAKE_EDGES, sleep=1, period_ns=WAKE_PERIOD_NS)
+        wake_edge = stimulus.cycle(WAKE_PERIOD_NS, sleep=0)
+        stimulus.idle(WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
+        wake = ("clk", stimulus.edge_ns(wake_edge))
     else:
         # Wake by a reset asserted during sleep, held over one edge
-        stimulus.cycle(sleep=0, rst_n=0)
-        stimulus.idle(RESET_WAKE_EDGES)
-        wake = ("rst_n", stimulus.edge_ns(1) - PERIOD_NS / 2)
-    for address in range(ROWS):
+        stimulus.cycle(WAKE_PERIOD_NS, sleep=0, rst_n=0)
+        stimulus.idle(RESET_WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
+        wake = ("rst_n", stimulus.change_ns(1))
+
+    # First read at the wake clock, the rest at the fast clock
+    stimulus.read(0, word(0), period_ns=WAKE_PERIOD_NS)
+    for address in range(1, ROWS):
         stimulus.read(address, word(address))
-    stimulus.idle(1)
     return stimulus, wake
 
 
 def macro_retention(netlist_path):
     runs = [retention_stimulus(0), retention_stimulus(1)]
-    # Pad the shorter schedule so both share one clock
-    length = max(len(run[0].cycles) for run in runs)
-    for stimulus, _ in runs:
-        stimulus.idle(length - len(stimulus.cycles))
-    merged = Merged(runs[0][0], runs[1][0])
-    stop_ns = runs[0][0].stop_ns()
-    sleep_end_ns = RETENTION_SLEEP_NS + START_NS - PERIOD_NS
+    first = runs[0][0]
+    merged = Merged(first, runs[1][0])
+    stop_ns = first.stop_ns()
+    sleep_end_ns = first.change_ns(0) - 5.0
 
-    nodes = save_list(["v(xdut.vdda)", "v(rst_n)", "i(vdd)"])
+    nodes = save_list(["v(xdut.vdda)", "v(rst_n)"])
     lines = header("macro_retention: 10 us power-downs from the settled sleep state, "
                    "pattern then complement")
     lines += [".param pattern=0", ""]
-    lines += drivers(merged, runs[0][0].clock_pwl()) + [""] + macro_instance()
+    lines += drivers(merged, first.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer asleep after a completed reset"]
     lines += sequencer_ic(netlist_path, ASLEEP_STATE)
     lines += ["", "* cells hint their state to the operating point, which settles vdda",
               "* with the switch off; pattern 1 stores the complement"]
-    lines += cell_ic(lambda row: stored_word(row), pattern_param="pattern", card=".nodeset")
+    lines += retention_cells()
     lines += ["", "* dout starts at the complement of the first word read after wake"]
     first_word = stored_word(0)
     for bit in range(BITS):
         one = bit_of(first_word, bit)
-        # pattern 0 reads first_word first, so dout starts at its complement
-        hold = f"{{vdd*(pattern == {one})}}"
-        hold_b = f"{{vdd*(pattern == {1 - one})}}"
-        lines.append(f".ic v(xdut.xcol{bit}.xsa.hold)={hold} v(xdut.xcol{bit}.xsa.hold_b)={hold_b}")
+        lines.append(f".ic v(xdut.xcol{bit}.xsa.hold)={{vdd*(pattern == {one})}}")
+
+    # Each power-down averages the supplies from 1 us on, when the edges of the
+    # operating point have died away, to the end of the sleep.
     lines += ["", ".control"]
     for index, (stimulus, wake) in enumerate(runs, start=1):
         if index > 1:
             lines += [f"alterparam pattern = {index - 1}", "reset"]
         lines += [
-            "save " + " ".join(nodes),
+            "save " + " ".join(nodes + ["i(vdd)", "i(vdd_array)"]),
             f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
             f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
             f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
-            f"meas tran supply{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+            f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+            f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
             f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
             f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
-            f"let iret{index} = -supply{index} * 1e6",
+            f"let iret{index} = -array{index} * 1e6",
+            f"let isleep{index} = -(core{index} + array{index}) * 1e6",
             f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
             f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
             f"echo \"iret_ua = $&iret{index}\"",
+            f"echo \"isleep_ua = $&isleep{index}\"",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"wrdata waves_{index}.txt " + " ".join(n for n in nodes if not n.startswith("i(")),
+            f"wrdata waves_{index}.txt " + " ".join(nodes),
             f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
         ]
         for cycle, address, word, _ in stimulus.expect:
@@ -479,7 +513,7 @@ def macro_retention(netlist_path):
 def main():
     here = Path(__file__).resolve().parent
     netlist = here.parent / "build" / "rtl" / "sram_sequencer.spice"
-    for name, text in (("macro_rw", macro_rw()), ("macro_read", macro_read(netlist)),
+    for name, text in (("macro_rw", macro_rw(netlist)), ("macro_read", macro_read(netlist)),
                        ("macro_power", macro_power(netlist)),
                        ("macro_retention", macro_retention(netlist))):
         (here / f"{name}.sp").write_text(text)

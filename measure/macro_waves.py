@@ -9,11 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-PERIOD_NS = 20.0
 EDGE_WINDOW_NS = 2.0
+SAMPLE_BEFORE_NS = 0.5
 BITS = 16
+ROWS = 16
 
 EXPECT = re.compile(r"^expect read (\S+) (\d+) ([0-9a-fA-F]{4}) (timed|untimed)\s*$")
+START = re.compile(r"^expect start (\d+) ([0-9a-fA-F]{4})\s*$")
+SOLUTION = "Initial Transient Solution"
+NODE = re.compile(r"^(\S+)\s+(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -55,6 +59,8 @@ def load_expect(path):
     for line in path.read_text().splitlines():
         if not line.startswith("expect"):
             continue
+        if START.match(line.strip()):
+            continue
         match = EXPECT.match(line.strip())
         if not match:
             raise MeasureError(f"{path}: unparsed line {line!r}")
@@ -63,6 +69,84 @@ def load_expect(path):
     if not reads:
         raise MeasureError(f"{path}: no expected reads")
     return reads
+
+
+def load_start(path):
+    """Rows whose starting words the deck sets: {row: word}."""
+    words = {}
+    for line in Path(path).read_text().splitlines():
+        match = START.match(line.strip())
+        if match:
+            words[int(match.group(1))] = int(match.group(2), 16)
+    return words
+
+
+def load_solutions(path):
+    """Node voltages of each initial transient solution in an ngspice log, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    solutions = []
+    table = None
+    for line in path.read_text().splitlines():
+        if line.strip() == SOLUTION:
+            table = {}
+            solutions.append(table)
+            continue
+        if table is None:
+            continue
+        match = NODE.match(line)
+        if not match:
+            if table and not line.strip():
+                table = None
+            continue
+        try:
+            table[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    if not solutions or not all(solutions):
+        raise MeasureError(f"{path}: no initial transient solution listed")
+    return solutions
+
+
+def check_cells(solution, words):
+    """Fail on a cell left near its metastable point, or a set row that landed wrong.
+
+    A cell must split q and qb by at least half the array supply, and the
+    rows in words must hold those words.
+    """
+    if "xdut.vdda" not in solution:
+        raise MeasureError("initial solution lacks xdut.vdda")
+    half = solution["xdut.vdda"] / 2
+    wrong = []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            names = (f"xdut.xcol{bit}.q{row}", f"xdut.xcol{bit}.qb{row}")
+            if any(name not in solution for name in names):
+                raise MeasureError(f"initial solution lacks {names[0]} or {names[1]}")
+            q, qb = (solution[name] for name in names)
+            if abs(q - qb) < half:
+                raise MeasureError(f"cell of row {row}, bit {bit} starts undecided "
+                                   f"(q {q:.3f} V, qb {qb:.3f} V)")
+            if row in words and (q > qb) != bool((words[row] >> bit) & 1):
+                wrong.append(f"row {row} bit {bit}")
+    if wrong:
+        raise MeasureError("cells start at the wrong state: " + ", ".join(wrong))
+
+
+def check_logic(solution, vdd):
+    """Fail on a net of the sequencer or between the blocks left between the rails.
+
+    Only the array supply xdut.vdda may sit between them.
+    """
+    undecided = []
+    for name, value in solution.items():
+        inner = name.startswith("xdut.xseq.") and name.count(".") == 2
+        between = name.startswith("xdut.") and name.count(".") == 1 and name != "xdut.vdda"
+        if (inner or between) and 0.1 * vdd < value < 0.9 * vdd:
+            undecided.append(f"{name} {value:.3f} V")
+    if undecided:
+        raise MeasureError("nets start between the rails: " + ", ".join(sorted(undecided)))
 
 
 def wave(waves, node):
@@ -100,13 +184,21 @@ def clock_edge(waves, scheduled_ns, vdd):
     return float(near[0])
 
 
+def window_end(waves, edge, vdd, rising=True):
+    """The next clock crossing after edge, or the end of the run."""
+    time = waves["time"]
+    found = crossings(time, wave(waves, "clk"), vdd / 2, rising=rising)
+    found = found[found > edge + EDGE_WINDOW_NS * 1e-9 / 2]
+    return float(found[0]) if len(found) else float(time[-1])
+
+
 def read_errors(waves, reads, vdd):
-    """Bits of each read that differ from the expected word at the next edge."""
+    """Bits of each read that differ from the expected word just before the next edge."""
     time = waves["time"]
     errors = 0
     for scheduled, address, word, _ in reads:
         edge = clock_edge(waves, scheduled, vdd)
-        sample = edge + (PERIOD_NS - 0.5) * 1e-9
+        sample = window_end(waves, edge, vdd) - SAMPLE_BEFORE_NS * 1e-9
         if value_at(time, wave(waves, "ready"), edge) < vdd / 2:
             raise MeasureError(f"read of {address} at {scheduled} ns while ready is low")
         for bit in range(BITS):
@@ -129,7 +221,7 @@ def access_times(waves, reads, vdd):
                 if new == (previous >> bit) & 1:
                     continue
                 found = crossings(time, wave(waves, f"dout{bit}"), vdd / 2, rising=bool(new))
-                found = found[(found > edge) & (found < edge + PERIOD_NS * 1e-9)]
+                found = found[(found > edge) & (found < window_end(waves, edge, vdd))]
                 if len(found) == 0:
                     raise MeasureError(
                         f"dout{bit} missing its edge on the read of {address} at {scheduled} ns")
@@ -149,7 +241,8 @@ def bitline_split(waves, reads, vdd):
         if not timed:
             continue
         edge = clock_edge(waves, scheduled, vdd)
-        found = enables[(enables > edge) & (enables < edge + PERIOD_NS / 2 * 1e-9)]
+        fall = window_end(waves, edge, vdd, rising=False)
+        found = enables[(enables > edge) & (enables < fall)]
         if len(found) != 1:
             raise MeasureError(f"no single sense enable on the read at {scheduled} ns")
         for bit in range(BITS):
@@ -180,6 +273,10 @@ def main(argv=None):
 
     try:
         folder = Path(args.dir)
+        print(f"checking the cells in {folder / 'run.log'}", file=sys.stderr)
+        for solution in load_solutions(folder / "run.log"):
+            check_cells(solution, load_start(folder / "run.log"))
+            check_logic(solution, args.vdd)
         print(f"reading {folder / 'waves.txt'}", file=sys.stderr)
         waves = load_waves(folder / "waves.txt")
         reads = load_expect(folder / "run.log")

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from macro_waves import (BITS, PERIOD_NS, MeasureError, clock_edge, crossings,  # noqa: E402
-                         load_waves, read_errors, run_arguments, wave)
+from macro_waves import (BITS, MeasureError, check_cells, check_logic, clock_edge,  # noqa: E402
+                         crossings, load_solutions, load_waves, read_errors, run_arguments,
+                         wave, window_end)
 
 WAKE = re.compile(r"^expect retention (\d+) wake (clk|rst_n) (\S+)\s*$")
 READ = re.compile(r"^expect retention (\d+) read (\S+) (\d+) ([0-9a-fA-F]{4})\s*$")
@@ -64,7 +65,7 @@ def first_read_ns(waves, wake, read, vdd):
     for bit in range(BITS):
         one = bool((word >> bit) & 1)
         found = crossings(time, wave(waves, f"dout{bit}"), vdd / 2, rising=one)
-        found = found[(found > edge) & (found < edge + PERIOD_NS * 1e-9)]
+        found = found[(found > edge) & (found < window_end(waves, edge, vdd))]
         if len(found) == 0:
             raise MeasureError(f"dout{bit} makes no edge on the first read after wake "
                                f"(address {address} at {scheduled} ns)")
@@ -78,6 +79,12 @@ def main(argv=None):
     try:
         folder = Path(args.dir)
         downs = load_schedule(folder / "run.log")
+        solutions = load_solutions(folder / "run.log")
+        if len(solutions) != len(downs):
+            raise MeasureError(f"{len(solutions)} initial solutions for {len(downs)} power-downs")
+        for solution in solutions:
+            check_cells(solution, {})
+            check_logic(solution, args.vdd)
         errors = 0
         wakes = []
         for number in sorted(downs):

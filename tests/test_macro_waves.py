@@ -99,3 +99,91 @@ def test_command_line_fails_without_waves(tmp_path):
         [sys.executable, str(ROOT / "measure" / "macro_waves.py"), "errors",
          "--dir", str(tmp_path), "--vdd", str(VDD)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_window_ends_at_next_clock_edge():
+    waves, _ = load("macro_early")
+    edge = macro_waves.clock_edge(waves, 10.0, VDD)
+    assert macro_waves.window_end(waves, edge, VDD) == pytest.approx(30e-9, abs=0.01e-9)
+    assert macro_waves.window_end(waves, edge, VDD, rising=False) == pytest.approx(20e-9, abs=0.01e-9)
+
+
+def test_window_of_last_read_ends_with_the_run():
+    waves, _ = load("macro_early")
+    edge = macro_waves.clock_edge(waves, 50.0, VDD)
+    assert macro_waves.window_end(waves, edge, VDD) == pytest.approx(72e-9, abs=0.01e-9)
+
+
+def test_start_rows_and_solution_read_from_log():
+    folder = CASES / "macro_early"
+    assert macro_waves.load_start(folder / "run.log") == {0: 0x1234, 15: 0xEDCB}
+    solution, = macro_waves.load_solutions(folder / "run.log")
+    assert solution["xdut.xcol2.q0"] == pytest.approx(1.8)
+    assert solution["xdut.xcol2.qb0"] == pytest.approx(0.0)
+    macro_waves.check_cells(solution, {0: 0x1234, 15: 0xEDCB})
+
+
+def test_set_row_at_wrong_word_fails():
+    solution, = macro_waves.load_solutions(CASES / "macro_early" / "run.log")
+    with pytest.raises(macro_waves.MeasureError, match="row 15 bit 0"):
+        macro_waves.check_cells(solution, {0: 0x1234, 15: 0xEDCA})
+
+
+def test_undecided_cell_fails():
+    solution, = macro_waves.load_solutions(CASES / "macro_undecided" / "run.log")
+    with pytest.raises(macro_waves.MeasureError, match="row 7, bit 9 starts undecided"):
+        macro_waves.check_cells(solution, {})
+
+
+def test_log_without_solution_fails(tmp_path):
+    lines = (CASES / "macro_early" / "run.log").read_text().splitlines()
+    kept = [line for line in lines if line.startswith("expect")]
+    (tmp_path / "run.log").write_text("\n".join(kept) + "\n")
+    with pytest.raises(macro_waves.MeasureError, match="no initial transient solution"):
+        macro_waves.load_solutions(tmp_path / "run.log")
+
+
+def test_solution_missing_a_cell_fails(tmp_path):
+    text = (CASES / "macro_early" / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("xdut.xcol4.qb9 ", "xdut.xcol4.qx9 "))
+    solution, = macro_waves.load_solutions(tmp_path / "run.log")
+    with pytest.raises(macro_waves.MeasureError, match="lacks"):
+        macro_waves.check_cells(solution, {})
+
+
+def test_command_line_fails_on_undecided_cell():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "measure" / "macro_waves.py"), "errors", "access",
+         "--dir", str(CASES / "macro_undecided"), "--vdd", str(VDD)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "errors =" not in result.stdout
+    assert "undecided" in result.stderr
+
+
+def test_garbled_solution_value_fails(tmp_path):
+    text = (CASES / "macro_early" / "run.log").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xdut.xcol3.q5 "))
+    (tmp_path / "run.log").write_text(text.replace(line, "xdut.xcol3.q5   1.8e"))
+    solution, = macro_waves.load_solutions(tmp_path / "run.log")
+    with pytest.raises(macro_waves.MeasureError, match="lacks xdut.xcol3.q5"):
+        macro_waves.check_cells(solution, {})
+
+
+def test_logic_at_rails_passes_and_inner_kit_nodes_are_ignored():
+    solution, = macro_waves.load_solutions(CASES / "macro_early" / "run.log")
+    assert solution["xdut.xseq.xcell40.a_1108_47#"] == pytest.approx(0.9)
+    macro_waves.check_logic(solution, VDD)
+
+
+def test_logic_between_rails_fails():
+    solution, = macro_waves.load_solutions(CASES / "macro_logic_undecided" / "run.log")
+    with pytest.raises(macro_waves.MeasureError, match="xdut.xseq.asleep 0.700 V, xdut.xseq.ready 1.100 V"):
+        macro_waves.check_logic(solution, VDD)
+
+
+def test_array_supply_may_sit_between_rails():
+    text = (CASES / "macro_early" / "run.log").read_text()
+    solution, = macro_waves.load_solutions(CASES / "macro_early" / "run.log")
+    solution["xdut.vdda"] = 1.2
+    macro_waves.check_logic(solution, VDD)
+    assert "xdut.vdda" in text

@@ -84,3 +84,23 @@ def test_garbled_schedule_line_fails(tmp_path):
 def test_doubled_supply_fails():
     result = run(CASES / "retention_clean", vdd="3.6")
     assert result.returncode != 0
+
+
+def test_undecided_cell_in_second_solution_fails():
+    result = run(CASES / "retention_undecided")
+    assert result.returncode != 0
+    assert "errors =" not in result.stdout
+    assert "row 3, bit 12 starts undecided" in result.stderr
+
+
+def test_missing_second_solution_fails(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    text = (CASES / "retention_clean" / "run.log").read_text()
+    first = text.index("Initial Transient Solution")
+    second = text.index("Initial Transient Solution", first + 1)
+    (tmp_path / "run.log").write_text(text[:second] + text[second:].replace(
+        "Initial Transient Solution", "Transient Solution", 1))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "initial solutions" in result.stderr

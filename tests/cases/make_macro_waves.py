@@ -7,6 +7,7 @@ import numpy as np
 
 VDD = 1.8
 BITS = 16
+ROWS = 16
 STOP_NS = 72.0
 EDGES_NS = [10.0, 30.0, 50.0]
 RAMP_NS = 0.1
@@ -89,11 +90,34 @@ def write_waves(path, columns):
             handle.write(" ".join(f"{value:.7g}" for value in row) + "\n")
 
 
-def write_log(path, words):
-    lines = ["ngspice log stand-in"]
+def solution_lines(rows, vdda=VDD, undecided=None, logic=0.0):
+    """An initial transient solution as ngspice lists it; rows maps row to word."""
+    lines = ["Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage",
+             "----                                   -------",
+             f"{'vdd':<36}{VDD:>12g}", f"{'xdut.vdda':<36}{vdda:>12g}",
+             f"{'xdut.xseq.asleep':<36}{logic:>12g}", f"{'xdut.xseq.ready':<36}{VDD - logic:>12g}",
+             f"{'xdut.pre_n':<36}{0.0:>12g}", f"{'xdut.xseq.xcell40.a_1108_47#':<36}{0.9:>12g}"]
+    for row in range(ROWS):
+        word = rows.get(row, 0x5555 if row % 2 else 0xAAAA)
+        for bit in range(BITS):
+            q = vdda * ((word >> bit) & 1)
+            qb = vdda - q
+            if undecided == (row, bit):
+                q, qb = 0.52 * vdda, 0.48 * vdda
+            lines.append(f"{f'xdut.xcol{bit}.q{row}':<36}{q:>12g}")
+            lines.append(f"{f'xdut.xcol{bit}.qb{row}':<36}{qb:>12g}")
+    return lines + ["", "Source                                 Current",
+                    "------                                 -------", "", "vdd#branch  -2.1e-08", ""]
+
+
+def write_log(path, words, start=None, undecided=None, logic=0.0):
+    start = {0: 0x1234, 15: 0xEDCB} if start is None else start
+    lines = ["ngspice log stand-in"] + solution_lines(start, undecided=undecided, logic=logic)
     for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
         flag = "untimed" if read == 0 else "timed"
         lines.append(f"expect read {edge:.4f} {read} {word:04x} {flag}")
+    lines += [f"expect start {row} {word:04x}" for row, word in sorted(start.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -139,7 +163,20 @@ def main():
     missing.mkdir(exist_ok=True)
     write_waves(missing / "waves.txt", build(words, uniform(2.0), uniform(0.2), missing=(1, 3)))
     write_log(missing / "run.log", words)
-    print("wrote macro_early, macro_late, macro_wrong_bit, macro_missing_edge")
+
+    # Bit 9 of row 7 starts undecided in the operating point.
+    undecided = here / "macro_undecided"
+    undecided.mkdir(exist_ok=True)
+    write_waves(undecided / "waves.txt", build(words, uniform(2.0), uniform(0.2)))
+    write_log(undecided / "run.log", words, undecided=(7, 9))
+
+    # The sequencer's asleep net starts between the rails.
+    logic = here / "macro_logic_undecided"
+    logic.mkdir(exist_ok=True)
+    write_waves(logic / "waves.txt", build(words, uniform(2.0), uniform(0.2)))
+    write_log(logic / "run.log", words, logic=0.7)
+    print("wrote macro_early, macro_late, macro_wrong_bit, macro_missing_edge, macro_undecided, "
+          "macro_logic_undecided")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from make_macro_waves import BITS, EDGES_NS, VDD, ramp_wave, read_columns, sample, write_waves  # noqa: E402
+from make_macro_waves import (BITS, EDGES_NS, VDD, ramp_wave, read_columns, sample,  # noqa: E402
+                              solution_lines, write_waves)
 
 RESET_RELEASE_NS = 4.0
 
@@ -21,9 +22,11 @@ def power_down(words, delays, wrong=None, missing=None):
     return sample(columns)
 
 
-def write_log(path, downs):
+def write_log(path, downs, undecided=None):
     lines = ["ngspice log stand-in"]
     for number, (kind, when, words) in enumerate(downs, start=1):
+        # The array sits at a retention level below VDD in each operating point.
+        lines += solution_lines({}, vdda=1.2, undecided=undecided if number == 2 else None)
         lines.append(f"expect retention {number} wake {kind} {when:.4f}")
         for read, (edge, word) in enumerate(zip(EDGES_NS, words)):
             lines.append(f"expect retention {number} read {edge:.4f} {read} {word:04x}")
@@ -34,12 +37,13 @@ def flat(value):
     return [[value] * BITS for _ in EDGES_NS]
 
 
-def case(name, first, second):
+def case(name, first, second, undecided=None):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
     write_waves(folder / "waves_1.txt", power_down(*first[2:]))
     write_waves(folder / "waves_2.txt", power_down(*second[2:]))
-    write_log(folder / "run.log", [(first[0], first[1], first[2]), (second[0], second[1], second[2])])
+    write_log(folder / "run.log", [(first[0], first[1], first[2]), (second[0], second[1], second[2])],
+              undecided)
 
 
 def main():
@@ -69,7 +73,12 @@ def main():
     # Bit 3 never moves on the first read after the first wake
     case("retention_missing_edge", ("clk", 10.0, words, flat(2.0), None, (0, 3)),
          ("rst_n", RESET_RELEASE_NS, complement, flat(2.0)))
-    print("wrote retention_clean, retention_swapped, retention_wrong_bit, retention_missing_edge")
+
+    # A cell of row 3 sits undecided in the second operating point
+    case("retention_undecided", ("clk", 10.0, words, flat(2.0)),
+         ("rst_n", RESET_RELEASE_NS, complement, flat(2.0)), undecided=(3, 12))
+    print("wrote retention_clean, retention_swapped, retention_wrong_bit, retention_missing_edge, "
+          "retention_undecided")
 
 
 if __name__ == "__main__":
