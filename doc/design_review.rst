@@ -42,9 +42,9 @@ Findings of the first review
      - The whole-macro benches needed more CPU time than CI has.
      - Patterns set by initial condition, sleep from its settled state with
        large steps, explicit maximum steps, a short macro_read.
-     - Each bench's CPU time at tt is in the README. Loading the kit's models
-       for about 4,000 transistors takes most of a macro run (see the
-       failures list), so the CI wall time is given with each CI run.
+     - Each bench's CPU time at tt is in the README, and the CI wall time is
+       given with each CI run. Most of a macro run is its clock cycles and the
+       initial solution with its set nodes (see the failures list).
    * - R4
      - medium
      - At tt, ss and sf vdda never reached the clamp level in 10 us, so
@@ -60,8 +60,8 @@ Findings of the first review
        not move the figure.
      - The bitcell brings out q and qb, and cell_snm forces and sweeps them on
        the same instance.
-     - cell_snm. The planted wide-access fault is not built yet
-       (``fault_access_wide``).
+     - cell_snm. The planted fault ``access_wide`` swaps the pull-down and
+       access widths and must fail read_snm.
    * - R6
      - medium
      - A repeated bit makes no dout edge and a failed measure keeps its old
@@ -142,10 +142,11 @@ Cases of the second review
      - macro_rw.
    * - 4
      - The extracted-column rows are measured on the schematic column.
-     - Not built yet. The drawn column gets its own configuration of kind
-       analog, and macro_read will take its extracted netlist and fail if it
-       is missing.
-     - Pending as ``column_layout``.
+     - The column is drawn, has its own configuration of kind analog, and has
+       its layout key in the macro's configuration, so every macro bench
+       simulates it extracted.
+     - ``signoff run`` on both configurations: DRC, LVS and column_read on the
+       column, read_access and bitline_split on macro_read.
    * - 5
      - A write at a slow clock can change dout, because the sense amplifier
        is left floating while se stays low.
@@ -159,3 +160,155 @@ Cases of the second review
        precharge on with the clock stopped at either level.
      - The sequencer bench asserts sleep and cs at the same edge, stops the
        clock after ready falls, and checks sleep_q, in both clock levels.
+
+Cases of the third review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The cost of a macro run was put on the model expansion. A macro_read
+       at tt spent 13 s expanding the models, 146 s in the initial solution
+       with 520 nodes set by ``.ic`` (about 5.7 ms a node in every Newton
+       iteration) and 85 s in the transient.
+     - The benches set both nodes of only the cells they rely on and one node a
+       flop, the pattern benches run at a 10 ns clock, the 10 us sleep takes
+       1 us steps, and the measurement scripts refuse a run whose initial
+       solution leaves a cell or a logic net undecided.
+     - The CPU time of each bench is in the README, measured with
+       ``rusage``; ``tests/test_macro_waves.py`` and
+       ``tests/test_retention.py`` hold undecided start states that must fail.
+   * - 2
+     - The mismatch rows ran at the typical corner alone.
+     - sa_offset_sigma, read_snm, retention and wake_read name all five
+       corners in the specification's limits, and write_margin names them in
+       the project's own row.
+     - ``signoff run`` of CI judges each of these rows at every corner with
+       its samples.
+   * - 3
+     - retention_current measured the whole macro's sleep current (4.22 uA
+       at ff), not the array supply's.
+     - The header's source and well are the macro pin vdd_array, and
+       macro_retention prints its current as ``iret_ua`` beside the whole sleep
+       current ``isleep_ua``. The array draws about 10 nA at ff, so the clamp
+       keeps its size and the level at sf stays where it is.
+     - retention_current on macro_retention at ff in ``signoff run``;
+       retention and wake_read at every corner with two samples.
+   * - 4
+     - se kicks the high bitline down by 350 to 390 mV through the input
+       pair's gate capacitance, and the keeper restores it about 2 ns later.
+     - None needed while the split at se stays far above the offset. The
+       differential part is measured on equal bitlines, where se fires with
+       no row selected.
+     - column_read prints ``kick_mv`` and ``kick_diff_mv``. On the schematic
+       column at tt with 30 mismatch samples the high bitline dips 531 to
+       541 mV and the differential part within 1 ns of se is 10.8 to
+       16.4 mV, against a split at se of at least 298 mV in the same
+       samples (``signoff sim signoff/column.toml column_read --corner tt
+       --samples 30``). On the extracted column at tt with 30 samples
+       the dip is 558 to 602 mV, the differential part up to the latch
+       decision 1.2 to 8.8 mV (the decision comes 342 to 436 ps after se on
+       equal bitlines) and 29.9 to 33.8 mV within 1 ns, against a split at se
+       of at least 609 mV. The later part is coupled back from the resolved
+       latch through the set and reset tracks, after the decision.
+
+Findings of the layout review
+-----------------------------
+
+The column floorplan (``doc/column_floorplan.md``) was reviewed by reading
+before the column was drawn, and the floorplan was changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - An ABBA input pair on one diffusion gives int both end strips and
+       int_b the centre strip, about 1 fF more junction on int, worth 7 to
+       12 mV of systematic offset.
+     - Input pair on two islands AB and BA with comm in the middle of each;
+       latch NMOS on four islands A B B A; latch PMOS on two islands.
+     - column_offset on the extracted column, the project's own row of at
+       most 2 mV either way at every corner: 0.69 to 0.92 mV
+       (``signoff sim signoff/column.toml column_offset``).
+   * - L2
+     - high
+     - Supply rails joined only through wells, which LVS treats as open.
+     - vss straps on met2 at both column edges, vdda on met2 over the array
+       well, periphery rails joined in metal.
+     - LVS of the column in ``signoff run signoff/column.toml``.
+   * - L3
+     - high
+     - No taps in the periphery n-wells, and NMOS farther than 15 um from a
+       p-tap.
+     - n-taps in every n-well, p-taps on both NMOS sides of every bitcell and
+       tap rows in the periphery.
+     - Magic's full DRC in ``signoff run signoff/column.toml``.
+   * - L4
+     - medium
+     - A full-width vdda rail on met1 shorts the bitline landings.
+     - vdda reaches each cell from its met2 strap.
+     - DRC and LVS of the column.
+   * - L5
+     - medium
+     - blb of one column faces bl of the next, a coupling that the lone column
+       never sees.
+     - vss shields on met2 at both column edges.
+     - DRC of three abutted columns while drawing; the shields are part of
+       the extraction that every macro bench simulates.
+   * - L6
+     - medium
+     - An ``.ic`` on an inner net of the sense amplifier names a node that the
+       flat extraction calls otherwise.
+     - The benches name nets as in the schematic, and the sign-off tool maps
+       them onto the extracted names (checked in a run deck, where
+       ``v(xcol.xsa.hold)`` became ``v(xcol.xsa_hold)``).
+     - The start-state checks of the measurement scripts fail a run whose
+       cells or logic start undecided.
+   * - L7
+     - medium
+     - A dummy gate on a drain strip loads one side alone, 20 to 42 mV of
+       offset.
+     - Dummies are field poly tied to vss, beside the int and int_b strips and
+       at the row ends. The two gaps between out and out_b stay empty, since
+       a floating dummy there made every macro operating point fall back to
+       gmin stepping.
+     - column_offset; LVS device count.
+   * - L8
+     - low
+     - Implants, npc, poly and wells closer to the column edge than half their
+       spacing would fail once columns abut.
+     - Every block keeps the half spacings or runs the shape to the edge.
+     - KLayout and Magic DRC of three abutted columns while drawing (two seam
+       faults found and mended); the lone column in CI.
+   * - L9
+     - low
+     - The column netlist still held plain capacitors for the drawn wire.
+     - The bitline and dout estimates left ``macro/column.sp``; the macro keeps
+       only the stubs to the array edge and the undrawn decoder wire.
+     - LVS of the column.
+   * - L10
+     - low
+     - out, out_b and din running past one bitline alone add 1 to 2 mV of
+       offset.
+     - Set and reset buffers beside the latch, int and out trunks mirrored,
+       din on met3 on the centre line.
+     - column_offset.
+   * - L11
+     - low
+     - The load table counted the amplifier gate at its inverted value, and a
+       lighter bitline makes the kickback larger.
+     - Table corrected; column_read prints the dip and its differential part.
+     - column_read (``kick_mv``, ``kick_diff_mv``, ``kick_late_mv``).

@@ -83,22 +83,40 @@ plan's budget (the band is not a row of the specification). A normal-threshold
 switch gave 1.74 V at ff through its leakage, so the switch uses high-threshold
 devices. The level of each run is printed by macro_retention.
 
-## Macro runs dominated by loading the device models
+## Macro runs dominated by initial conditions and clock cycles
 
-Every kit transistor instance carries its own copy of its model card, and
-ngspice spends 3 to 10 minutes expanding them for the macro's 4,200 or so
-transistors (about 2.9 GB of memory a run), while a 110 ns read transient itself
-takes about a minute. The expansion time grows faster than linearly with the
-count (2 s for 500 transistors, 13 s for 1,000 and 70 s for 2,000 in a test
-deck), so the benches keep the transistor count down: the write data are held
-in latches rather than flip-flops, and macro_read and macro_power start ready by
-initial condition rather than through the reset sequence. The whole sign-off
-run still takes 58 min on 8 cores against the 30 min aim, and six jobs run at
-once so that their memory fits the machine. This stays open.
+An earlier version of this list put the cost of a macro run on the expansion
+of the kit's models, from a test deck that was never checked against a macro
+run. Measured with `rusage everything` on a macro_read at tt alone on the
+machine, the run took 227 s of CPU: 12 s to expand the models and 4 s to parse
+(2.9 GB), 85 s in the initial solution and 129 s in the transient of 110 ns.
+ngspice handles every `.ic` or `.nodeset` node in each Newton iteration of
+the initial solution, and the bench set 520 of them (6 s with 8). A 100 ps
+maximum step forces about 200 of the 240 time points of a 20 ns cycle. The
+benches now set only the cells and flops they rely on, run the pattern
+benches at a 10 ns clock and let the sleep take 1 us steps, so most of each
+run is now its clock cycles. A cell needs both its nodes set: with only q set,
+the initial solution of the macro with the extracted column fell to gmin
+stepping and took about 350 iterations. The times are in the README.
 
-## Retention current above its stretch row at ff
+## Wordline too slow for the drawn load
 
-The sign-off run measured 4.22 uA of supply current in sleep at ff (1.98 V,
-85 C) against the 2 uA stretch row. The figure is the whole macro's supply,
-so the sequencer's and the periphery's leakage are in it. Separating the array's
-share, and then the header's sizing, are still to do.
+On the drawn column the split at se fell to 50 mV at sf in column_read, once
+the other fifteen columns loaded the wordline with the 1.59 fF of wire that
+one drawn column extracts (25 fF a wordline, against the 8.6 fF estimated for
+the schematic) and their access gates. The wordline took 236 ps from 10 % to
+half swing, and se arrived 4 ps after it. The driver pair of 3 um PMOS acted
+as 1.5 um. The driver and its series cut device are now 6 um each and the
+NAND3 stack 2 um, and the split at se on the drawn column is 545 to 927 mV
+across the five corners (column_read, extracted column, nominal).
+
+## Retention current measured on the wrong supply
+
+The first sign-off run measured 4.22 uA of sleep current at ff (1.98 V, 85 C)
+against the 2 uA stretch row, on the macro's one supply pin, so the leakage of
+the sequencer and the periphery was in it. The header's source and well are
+now the macro pin vdd_array, and macro_retention prints its current (iret_ua,
+the current through the header into vdda) beside the whole sleep current
+(isleep_ua). At ff the array draws 9.5 nA and the other 4.2 uA flow from vdd. The clamp keeps its size, because a
+weaker clamp lowers the retention level at sf (0.90 V today) for a saving of
+under 1 nA at ff.
