@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* precharge off from the start, latch released at 0.5 ns, se through the macro's chain at 1 ns
+* precharge off from the start, latch released at 0.5 ns, se through kit delay cells at 1 ns
 vpre src_pre 0 {vdd}
 vsa_pre src_sa_pre 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vrd_go src_rd_go 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -18,15 +18,35 @@ vlow src_low 0 0
 xpre_driver src_pre 0 0 vddb vddb pre_n sky130_fd_sc_hd__buf_16
 xsense_driver src_sa_pre 0 0 vddb vddb sa_pre_n sky130_fd_sc_hd__buf_16
 xread_driver src_rd_go 0 0 vddb vddb rd_go sky130_fd_sc_hd__buf_4
-xwl_driver src_low 0 0 vddb vddb wl_en sky130_fd_sc_hd__buf_12
-xpd_driver src_low 0 0 vddb vddb pd_low sky130_fd_sc_hd__buf_4
 xdin src_low 0 0 vddb vddb din sky130_fd_sc_hd__buf_2
 xwen src_low 0 0 vddb vddb wen sky130_fd_sc_hd__buf_2
 
-* no row selected, so the bitlines keep the split set at the start
-xdec pd_low pd_low pd_low pd_low pd_low pd_low pd_low pd_low wl_en se
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-xsed rd_go se vdd 0 se_delay
+* no row selected, so the bitlines keep the split set at the start; the
+* wordlines are held low by kit cells as the decoder's pull-downs hold them
+xwl0 src_low 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_1
+xwl1 src_low 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_1
+xwl2 src_low 0 0 vdd vdd wl2 sky130_fd_sc_hd__buf_1
+xwl3 src_low 0 0 vdd vdd wl3 sky130_fd_sc_hd__buf_1
+xwl4 src_low 0 0 vdd vdd wl4 sky130_fd_sc_hd__buf_1
+xwl5 src_low 0 0 vdd vdd wl5 sky130_fd_sc_hd__buf_1
+xwl6 src_low 0 0 vdd vdd wl6 sky130_fd_sc_hd__buf_1
+xwl7 src_low 0 0 vdd vdd wl7 sky130_fd_sc_hd__buf_1
+xwl8 src_low 0 0 vdd vdd wl8 sky130_fd_sc_hd__buf_1
+xwl9 src_low 0 0 vdd vdd wl9 sky130_fd_sc_hd__buf_1
+xwl10 src_low 0 0 vdd vdd wl10 sky130_fd_sc_hd__buf_1
+xwl11 src_low 0 0 vdd vdd wl11 sky130_fd_sc_hd__buf_1
+xwl12 src_low 0 0 vdd vdd wl12 sky130_fd_sc_hd__buf_1
+xwl13 src_low 0 0 vdd vdd wl13 sky130_fd_sc_hd__buf_1
+xwl14 src_low 0 0 vdd vdd wl14 sky130_fd_sc_hd__buf_1
+xwl15 src_low 0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_1
+
+* se through the kit delay cells and driver of column_read, loaded with the
+* decoder's sixteen wordline cut devices (6 um PMOS and 1 um NMOS a row)
+xse_delay0 rd_go 0 0 vdd vdd se_d0 sky130_fd_sc_hd__dlygate4sd1_1
+xse_delay1 se_d0 0 0 vdd vdd se_d1 sky130_fd_sc_hd__buf_1
+xse_driver se_d1 0 0 vdd vdd se sky130_fd_sc_hd__buf_12
+xload_se_rows_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xload_se_rows_n 0 se 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n sa_pre_n se din wen dout vdd vdd 0 column

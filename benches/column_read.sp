@@ -2,7 +2,7 @@
 
 .include $ROOT/macro/column.sp
 
-* column, decoder and strobe supplies, and the bench's own driver supply
+* column and strobe supplies, and the bench's own driver supply
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -46,10 +46,38 @@ xpd_b2 src_low 0 0 vddb vddb pd_b2 sky130_fd_sc_hd__buf_4
 xdin src_low 0 0 vddb vddb din sky130_fd_sc_hd__buf_2
 xwen src_low 0 0 vddb vddb wen sky130_fd_sc_hd__buf_2
 
-* row decoder and sense-enable chain of the macro
-xdec pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 wl_en se
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-xsed rd_go se vdd 0 se_delay
+* Wordline drivers and sense-enable chain from kit cells, so that the column is
+* the only own block in the bench. Rows 0 and 15 are driven as the macro's
+* decoder drives them: a NAND3 of the one-hot lines and wl_en, then a NOR2 of
+* that with se, whose series PMOS pair is the wordline driver and whose se
+* input cuts the wordline. The other rows are held low. se comes from rd_go
+* through kit delay cells and a driver of the macro's strength (12 um PMOS),
+* chosen so that se follows the wordline a little sooner than the macro's
+* chain at tt (0.19 ns against 0.22 ns at half swing). Kit cells do not track
+* the cell's read current as the macro's chain does, so se comes later than
+* the macro's at ss and sf and sooner at fs; macro_read judges the macro's
+* own chain on this extracted column.
+xnand0 pd_a0 pd_b0 wl_en 0 0 vdd vdd nand0 sky130_fd_sc_hd__nand3_2
+xnand15 pd_a3 pd_b3 wl_en 0 0 vdd vdd nand15 sky130_fd_sc_hd__nand3_2
+xwl0 nand0 se 0 0 vdd vdd wl0 sky130_fd_sc_hd__nor2_8
+xwl15 nand15 se 0 0 vdd vdd wl15 sky130_fd_sc_hd__nor2_8
+xwl1 src_low 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_1
+xwl2 src_low 0 0 vdd vdd wl2 sky130_fd_sc_hd__buf_1
+xwl3 src_low 0 0 vdd vdd wl3 sky130_fd_sc_hd__buf_1
+xwl4 src_low 0 0 vdd vdd wl4 sky130_fd_sc_hd__buf_1
+xwl5 src_low 0 0 vdd vdd wl5 sky130_fd_sc_hd__buf_1
+xwl6 src_low 0 0 vdd vdd wl6 sky130_fd_sc_hd__buf_1
+xwl7 src_low 0 0 vdd vdd wl7 sky130_fd_sc_hd__buf_1
+xwl8 src_low 0 0 vdd vdd wl8 sky130_fd_sc_hd__buf_1
+xwl9 src_low 0 0 vdd vdd wl9 sky130_fd_sc_hd__buf_1
+xwl10 src_low 0 0 vdd vdd wl10 sky130_fd_sc_hd__buf_1
+xwl11 src_low 0 0 vdd vdd wl11 sky130_fd_sc_hd__buf_1
+xwl12 src_low 0 0 vdd vdd wl12 sky130_fd_sc_hd__buf_1
+xwl13 src_low 0 0 vdd vdd wl13 sky130_fd_sc_hd__buf_1
+xwl14 src_low 0 0 vdd vdd wl14 sky130_fd_sc_hd__buf_1
+xse_delay0 rd_go 0 0 vdd vdd se_d0 sky130_fd_sc_hd__dlygate4sd1_1
+xse_delay1 se_d0 0 0 vdd vdd se_d1 sky130_fd_sc_hd__buf_1
+xse_driver se_d1 0 0 vdd vdd se sky130_fd_sc_hd__buf_12
 
 * column under test, array supply awake at vdd
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -71,6 +99,13 @@ xload_wl15_off vdd wl15 vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1
 xload_se 0 se 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xload_pre vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=12.354 as=12.354 pd=85.78 ps=85.78
 xload_sa_pre vdd sa_pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=75.6 l=0.15 ad=21.924 as=21.924 pd=152.78 ps=152.78
+* The other fourteen rows of the decoder load se with their wordline cut
+* devices (6 um PMOS and 1 um NMOS a row) and wl_en with their NAND3
+* inputs (1.68 um PMOS and 2 um NMOS a row).
+xload_se_rows_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58
+xload_se_rows_n 0 se 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xload_wl_en_p vdd wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=23.52 l=0.15 ad=6.8208 as=6.8208 pd=47.62 ps=47.62
+xload_wl_en_n 0 wl_en 0 0 sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 cwire_wl0 wl0 0 23.8f
 cwire_wl15 wl15 0 23.8f
 cwire_se se 0 17.3f
