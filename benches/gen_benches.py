@@ -471,11 +471,16 @@ def macro_retention(netlist_path):
     lines += ["", "* cells hint their state to the operating point, which settles vdda",
               "* with the switch off; pattern 1 stores the complement"]
     lines += retention_cells()
-    lines += ["", "* dout starts at the complement of the first word read after wake"]
+    # The column is simulated extracted, where the sense amplifier's hold net
+    # is the flat net xsa_hold (xsa.hold on the schematic). ngspice refuses an
+    # .ic with an expression on a net that does not exist, so a run on the
+    # schematic column stops here rather than starting from an unset dout.
+    lines += ["", "* dout starts at the complement of the first word read after wake",
+              "* (hold net of the extracted column's sense amplifier)"]
     first_word = stored_word(0)
     for bit in range(BITS):
         one = bit_of(first_word, bit)
-        lines.append(f".ic v(xdut.xcol{bit}.xsa.hold)={{vdd*(pattern == {one})}}")
+        lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={{vdd*(pattern == {one})}}")
 
     # Each power-down averages the supplies from 1 us on, when the edges of the
     # operating point have died away, to the end of the sleep.

@@ -206,17 +206,15 @@ Cases of the third review
      - None needed while the split at se stays far above the offset. The
        differential part is measured on equal bitlines, where se fires with
        no row selected.
-     - column_read prints ``kick_mv`` and ``kick_diff_mv``. On the schematic
-       column at tt with 30 mismatch samples the high bitline dips 531 to
-       541 mV and the differential part within 1 ns of se is 10.8 to
-       16.4 mV, against a split at se of at least 298 mV in the same
+     - column_read prints ``kick_mv``, ``kick_diff_mv`` and
+       ``kick_late_mv``. On the extracted column at tt with 30 mismatch
        samples (``signoff sim signoff/column.toml column_read --corner tt
-       --samples 30``). On the extracted column at tt with 30 samples
-       the dip is 558 to 602 mV, the differential part up to the latch
-       decision 1.2 to 8.8 mV (the decision comes 342 to 436 ps after se on
-       equal bitlines) and 29.9 to 33.8 mV within 1 ns, against a split at se
-       of at least 609 mV. The later part is coupled back from the resolved
-       latch through the set and reset tracks, after the decision.
+       --samples 30``) the high bitline dips 549 to 597 mV, the differential
+       part up to the latch decision is 0.8 to 9.5 mV (the decision comes 363
+       to 503 ps after se on equal bitlines) and 29.9 to 34.6 mV within 1 ns,
+       against a split at se of at least 436 mV in the same samples. The later
+       part is coupled back from the resolved latch through the set and reset
+       tracks, after the decision.
 
 Findings of the layout review
 -----------------------------
@@ -241,8 +239,9 @@ before the column was drawn, and the floorplan was changed for each finding.
      - Input pair on two islands AB and BA with comm in the middle of each;
        latch NMOS on four islands A B B A; latch PMOS on two islands.
      - column_offset on the extracted column, the project's own row of at
-       most 2 mV either way at every corner: 0.69 to 0.92 mV
-       (``signoff sim signoff/column.toml column_offset``).
+       most 2 mV either way at every corner: 0.69 to 0.80 mV at the five
+       corners (``signoff run signoff/column.toml``), in steps of the
+       bisection's 0.12 mV.
    * - L2
      - high
      - Supply rails joined only through wells, which LVS treats as open.
@@ -272,11 +271,17 @@ before the column was drawn, and the floorplan was changed for each finding.
      - medium
      - An ``.ic`` on an inner net of the sense amplifier names a node that the
        flat extraction calls otherwise.
-     - The benches name nets as in the schematic, and the sign-off tool maps
-       them onto the extracted names (checked in a run deck, where
-       ``v(xcol.xsa.hold)`` became ``v(xcol.xsa_hold)``).
-     - The start-state checks of the measurement scripts fail a run whose
-       cells or logic start undecided.
+     - The sign-off tool maps the nets named in the control section (saves
+       and measures) onto the extracted names, where ``v(xcol.xsa.out)``
+       becomes ``v(xcol.xsa_out)``, but not the nets of ``.ic`` lines. The
+       finding was first closed on the mapping alone, and every
+       macro_retention run on the extracted column then stopped at its
+       ``.ic`` on ``xsa.hold``. The bench now names the extracted net
+       ``xsa_hold`` (see the failures list).
+     - macro_retention on the extracted column at every corner in
+       ``signoff run``; the retention measurement fails a first read after
+       wake whose dout bits make no edge, and the start-state checks fail a
+       run whose cells or logic start undecided.
    * - L7
      - medium
      - A dummy gate on a drain strip loads one side alone, 20 to 42 mV of

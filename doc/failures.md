@@ -120,3 +120,30 @@ the current through the header into vdda) beside the whole sleep current
 (isleep_ua). At ff the array draws 9.5 nA and the other 4.2 uA flow from vdd. The clamp keeps its size, because a
 weaker clamp lowers the retention level at sf (0.90 V today) for a saving of
 under 1 nA at ff.
+
+## Column rows judged on undrawn blocks
+
+The first column_read and column_offset drove the column through the macro's
+row decoder and sense-enable chain. Those two blocks are not drawn, so the
+column's own sign-off could not judge bitline_split and column_offset on
+extracted netlists alone, and failed both rows. Both benches now drive the
+column through kit cells, whose layouts the sign-off extracts: a NAND3 and a
+NOR2 (8 um series PMOS) drive each selected wordline and are cut by se, kit
+buffers hold the other wordlines low, and se comes from rd_go through two kit
+delay cells and a 12 um driver, loaded with the gates of the other rows' cut
+devices and of the other fifteen columns. At tt se follows the wordline by
+0.19 ns against 0.22 ns for the macro's chain. Kit cells do not track the
+cell's read current, so the split on column_read now spreads from 300 mV (fs,
+where se comes 0.13 ns sooner than the macro's chain) to 851 mV (ff), against
+545 to 927 mV with the macro's chain; macro_read judges that chain on the
+extracted column.
+
+## Retention bench set a net of the schematic column
+
+macro_retention set the sense amplifier's hold net by its schematic name,
+xsa.hold. On the extracted column that net is xsa_hold, and ngspice refuses an
+expression-valued `.ic` on a net that does not exist, so every retention run
+on the extracted column stopped before its operating point. The bench now
+names the extracted net. A run on the schematic column stops with the same
+error rather than starting from an unset dout, and the measurement refuses a
+first read after wake whose dout bits make no edge.
