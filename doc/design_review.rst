@@ -177,12 +177,14 @@ Cases of the third review
        at tt spent 13 s expanding the models, 146 s in the initial solution
        with 520 nodes set by ``.ic`` (about 5.7 ms a node in every Newton
        iteration) and 85 s in the transient.
-     - The benches set both nodes of only the cells they rely on and one node a
-       flop, the pattern benches run at a 10 ns clock, the 10 us sleep takes
-       1 us steps, and the measurement scripts refuse a run whose initial
-       solution leaves a cell or a logic net undecided.
+     - The pattern benches run at a 10 ns clock and the 10 us sleep takes
+       1 us steps. The benches still set both nodes of every cell, because an
+       unset cell can start at its metastable point and a cell with one node
+       set sent the initial solution into gmin stepping, and the measurement
+       scripts refuse a run whose initial solution leaves a cell or a logic
+       net undecided. The run-cost aims are missed (see the failures list).
      - The CPU time of each bench is in the README, measured with
-       ``rusage``; ``tests/test_macro_waves.py`` and
+       ``/usr/bin/time`` and ``rusage``; ``tests/test_macro_waves.py`` and
        ``tests/test_retention.py`` hold undecided start states that must fail.
    * - 2
      - The mismatch rows ran at the typical corner alone.

@@ -93,11 +93,23 @@ machine, the run took 227 s of CPU: 12 s to expand the models and 4 s to parse
 ngspice handles every `.ic` or `.nodeset` node in each Newton iteration of
 the initial solution, and the bench set 520 of them (6 s with 8). A 100 ps
 maximum step forces about 200 of the 240 time points of a 20 ns cycle. The
-benches now set only the cells and flops they rely on, run the pattern
-benches at a 10 ns clock and let the sleep take 1 us steps, so most of each
-run is now its clock cycles. A cell needs both its nodes set: with only q set,
-the initial solution of the macro with the extracted column fell to gmin
-stepping and took about 350 iterations. The times are in the README.
+benches now run the pattern benches at a 10 ns clock and let the sleep take
+1 us steps. A cell needs both its nodes set: with only q set, the initial
+solution of the macro with the extracted column fell to gmin stepping and took
+about 350 iterations. A cell left unset can start at its metastable point, so
+the read and function benches still set every cell.
+
+With the extracted column, macro_read at tt took 356 s of CPU: 17 s to expand
+the models, 188 s for the initial solution (45 iterations with 529 nodes set)
+and 150 s for the 55 ns transient (703 time points). Neither method=gear
+(205 s of transient) nor a 250 ps maximum step (138 s) changed the transient
+much, because the truncation error sets the step through every clock edge. In
+macro_retention the two 10 us power-downs take 43 time points each, and each
+power-down costs its initial solution with 528 nodes hinted (about 190 s) and
+its wake and sixteen reads (about 1,900 time points). The run-cost aims
+(macro_read 2 min, macro_rw 8 min, macro_retention 4 min a sample,
+macro_power 4 min) are missed, and CI with the mismatch rows at all five
+corners takes longer than before. The times are in the README.
 
 ## Wordline too slow for the drawn load
 
