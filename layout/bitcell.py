@@ -18,10 +18,6 @@ VDDA_X = 2.3
 STRAP_Y = 0.385
 
 
-def cut(cell, x, y):
-    square(cell, "licon", x, y, layers.LICON)
-
-
 def draw(layout):
     cell = layout.create_cell("bitcell")
     box(cell, "boundary", 0, 0, WIDTH, HEIGHT)
@@ -56,13 +52,13 @@ def draw(layout):
     # run the wordline across, contacted at the left
     box(cell, "poly", 0, 0.18, WIDTH, 0.33)
     box(cell, "poly", 0.185, 0.12, 0.515, 0.39)
-    cut(cell, 0.35, 0.255)
+    layers.licon(cell, 0.35, 0.255)
     box(cell, "npc", 0.165, 0, 0.535, 0.44)
 
     # draw the qb gate
     box(cell, "poly", 0.525, 0.67, 2.995, 0.82)
     box(cell, "poly", 2.665, 0.61, 2.995, 0.88)
-    cut(cell, 2.83, 0.745)
+    layers.licon(cell, 2.83, 0.745)
     box(cell, "npc", 2.645, 0.56, 3.015, 0.93)
 
     # draw the q gate with its jog
@@ -70,13 +66,13 @@ def draw(layout):
     box(cell, "poly", 3.205, 0.67, 3.355, 1.25)
     box(cell, "poly", 1.605, 1.1, 3.355, 1.25)
     box(cell, "poly", 1.605, 1.04, 1.935, 1.31)
-    cut(cell, 1.77, 1.175)
+    layers.licon(cell, 1.77, 1.175)
     box(cell, "npc", 1.585, 0.99, 1.955, 1.36)
 
     # cut the diffusion and tap contacts
     for x, y in [(BL_X, 0), (3.64, 0), (2.3, 0), (1.2, 0.5), (3.64, 0.5), (2.3, 0.53),
                  (2.3, 0.96), (2.3, 1.39), (1.05, 0.96), (3.64, 0.96), (1.05, HEIGHT), (3.64, HEIGHT)]:
-        cut(cell, x, y)
+        layers.licon(cell, x, y)
 
     # wire q
     box(cell, "li", 1.035, 0.415, 2.465, 0.615)
@@ -136,10 +132,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = layers.new_layout()
-    draw(layout)
-    layout.write(path)
-    print(f"wrote {path}: bitcell {WIDTH} x {HEIGHT} um")
+    layers.write_cell(draw, path, f"bitcell {WIDTH} x {HEIGHT} um")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,10 @@ def square(cell, name, x, y, size):
     box(cell, name, x - half, y - half, x + half, y + half)
 
 
+def licon(cell, x, y):
+    square(cell, "licon", x, y, LICON)
+
+
 def licon_diff(cell, x, y):
     """Diffusion contact with its li pad, centred at (x, y); the diffusion is the caller's."""
     square(cell, "licon", x, y, LICON)
@@ -101,3 +105,11 @@ def label(cell, name, text, x, y):
     number, datatype = PINS[name]
     cell.shapes(layout.layer(number, datatype)).insert(
         db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+
+
+def write_cell(draw, path, size):
+    """Write one leaf cell alone, for viewing and DRC while drawing."""
+    layout = new_layout()
+    draw(layout)
+    layout.write(path)
+    print(f"wrote {path}: {size}")

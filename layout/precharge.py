@@ -20,10 +20,6 @@ GATES = (1.745, 2.225, 2.705)
 BAR = ROW + 1.32
 
 
-def cut(cell, x, y):
-    square(cell, "licon", x, y, layers.LICON)
-
-
 def draw(layout):
     cell = layout.create_cell("precharge")
     box(cell, "boundary", 0, 0, WIDTH, HEIGHT)
@@ -48,7 +44,7 @@ def draw(layout):
     for left in GATES:
         box(cell, "poly", left, ROW - 0.13, left + 0.15, BAR + 0.135)
     box(cell, "poly", GATES[0], BAR - 0.135, GATES[2] + 0.15, BAR + 0.135)
-    cut(cell, 2.3, BAR)
+    layers.licon(cell, 2.3, BAR)
     box(cell, "npc", 2.115, BAR - 0.185, 2.485, BAR + 0.185)
     box(cell, "li", 2.135, BAR - 0.085, 2.465, BAR + 0.085)
     layers.mcon(cell, 2.3, BAR)
@@ -57,7 +53,7 @@ def draw(layout):
     # cut the tap, vdd, bl and blb contacts
     for x in (1.26, 1.6, 2.06, 2.54, 3.0, 3.34):
         for y in (ROW + 0.3, ROW + 0.7):
-            cut(cell, x, y)
+            layers.licon(cell, x, y)
 
     # tie the vdd ends to the rail
     for left in (1.175, 2.915):
@@ -83,10 +79,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = layers.new_layout()
-    draw(layout)
-    layout.write(path)
-    print(f"wrote {path}: precharge {WIDTH} x {HEIGHT} um")
+    layers.write_cell(draw, path, f"precharge {WIDTH} x {HEIGHT} um")
 
 
 if __name__ == "__main__":

@@ -43,10 +43,6 @@ RAIL_Y = 4.45
 NTAP_Y = 4.59
 
 
-def cut(cell, x, y):
-    square(cell, "licon", x, y, layers.LICON)
-
-
 def stack_x(left):
     return [left + x for x in CONTACTS]
 
@@ -68,7 +64,7 @@ def draw(layout):
     # run wen across, contacted between the stacks
     box(cell, "poly", 0, WEN_Y - 0.075, WIDTH, WEN_Y + 0.075)
     box(cell, "poly", 2.135, WEN_Y - 0.135, 2.465, WEN_Y + 0.135)
-    cut(cell, 2.3, WEN_Y)
+    layers.licon(cell, 2.3, WEN_Y)
     box(cell, "li", 2.215, WEN_Y - 0.165, 2.385, WEN_LINE + 0.085)
     square(cell, "mcon", 2.3, WEN_LINE, layers.MCON)
     box(cell, "met1", 0, WEN_LINE - 0.115, WIDTH, WEN_LINE + 0.115)
@@ -76,19 +72,19 @@ def draw(layout):
     # draw the data gates, din_n on bl and din on blb
     box(cell, "poly", 0.105, DATA_Y - 0.075, 2.145, DATA_Y + 0.075)
     box(cell, "poly", 1.875, DATA_Y - 0.165, 2.145, DATA_Y + 0.165)
-    cut(cell, 2.01, DATA_Y)
+    layers.licon(cell, 2.01, DATA_Y)
     box(cell, "poly", 2.455, DATA_Y - 0.075, 4.495, DATA_Y + 0.075)
     box(cell, "poly", 2.455, DATA_Y - 0.165, 2.725, DATA_Y + 0.165)
-    cut(cell, 2.59, DATA_Y)
+    layers.licon(cell, 2.59, DATA_Y)
     box(cell, "npc", 1.825, WEN_Y - 0.185, 2.775, DATA_Y + 0.185)
 
     # cut the stack contacts, the tap's 0.12 um in from its ends
     for left in STACKS:
         for x in stack_x(left):
-            cut(cell, x, BITLINE_Y)
-            cut(cell, x, SOURCE_Y)
+            layers.licon(cell, x, BITLINE_Y)
+            layers.licon(cell, x, SOURCE_Y)
         for x in (left + 0.3, left + 0.75, left + 1.2):
-            cut(cell, x, TAP_Y)
+            layers.licon(cell, x, TAP_Y)
 
     # take the drains to the bitline tracks
     for left, track in zip(STACKS, (BL_X, BLB_X)):
@@ -120,7 +116,7 @@ def draw(layout):
     box(cell, "diff", INV_LEFT, NMOS_Y, INV_LEFT + 0.68, NMOS_Y + 0.42)
     box(cell, "nsdm", INV_LEFT - 0.125, NMOS_Y - 0.125, INV_LEFT + 0.805, NMOS_Y + 0.545)
     for x in (INV_LEFT + 0.125, INV_LEFT + 0.555):
-        cut(cell, x, NMOS_Y + 0.21)
+        layers.licon(cell, x, NMOS_Y + 0.21)
     box(cell, "li", 2.72, VSS_Y - 0.045, 2.905, NMOS_Y + 0.375)
     box(cell, "li", 2.72, VSS_Y - 0.045, 3.0, TAP_Y + 0.165)
 
@@ -136,19 +132,19 @@ def draw(layout):
     box(cell, "diff", INV_LEFT, PMOS_Y, INV_LEFT + 0.68, PMOS_Y + 0.84)
     for x in (INV_LEFT + 0.125, INV_LEFT + 0.555):
         for y in (PMOS_Y + 0.21, PMOS_Y + 0.63):
-            cut(cell, x, y)
+            layers.licon(cell, x, y)
     box(cell, "psdm", INV_LEFT - 0.125, PMOS_Y - 0.125, 3.785, PMOS_Y + 0.965)
 
     # draw the keepers under their bitline tracks
     box(cell, "psdm", BL_X - 0.335, PMOS_Y - 0.125, BL_X + 0.335, PMOS_Y + 0.805)
     for track, pad in ((BL_X, 0.62), (BLB_X, WIDTH - 0.62)):
         box(cell, "diff", track - 0.21, PMOS_Y, track + 0.21, PMOS_Y + 0.68)
-        cut(cell, track, KEEPER_Y)
-        cut(cell, track, KEEPER_Y + 0.43)
+        layers.licon(cell, track, KEEPER_Y)
+        layers.licon(cell, track, KEEPER_Y + 0.43)
         gate = KEEPER_Y + 0.215
         box(cell, "poly", min(pad - 0.165, track - 0.34), gate - 0.075, max(pad + 0.165, track + 0.34), gate + 0.075)
         box(cell, "poly", pad - 0.165, gate - 0.135, pad + 0.165, gate + 0.135)
-        cut(cell, pad, gate)
+        layers.licon(cell, pad, gate)
         box(cell, "npc", pad - 0.185, gate - 0.185, pad + 0.185, gate + 0.185)
         box(cell, "li", track - 0.085, KEEPER_Y - 0.165, track + 0.085, KEEPER_Y + 0.165)
         layers.mcon(cell, track, KEEPER_Y)
@@ -169,7 +165,7 @@ def draw(layout):
     box(cell, "tap", 0.3, NTAP_Y - 0.125, 4.3, NTAP_Y + 0.125)
     box(cell, "nsdm", 0, NTAP_Y - 0.25, WIDTH, NTAP_Y + 0.25)
     for x in (0.55, 1.0, 1.45, 1.9, 2.35, 2.8, 3.25, 3.7, 4.05):
-        cut(cell, x, NTAP_Y)
+        layers.licon(cell, x, NTAP_Y)
     box(cell, "li", 0.385, NTAP_Y - 0.085, 4.215, NTAP_Y + 0.085)
     for left in (BL_X - 0.165, BLB_X - 0.165):
         box(cell, "li", left, KEEPER_Y + 0.345, left + 0.33, KEEPER_Y + 0.515)
@@ -204,10 +200,7 @@ def draw(layout):
 
 
 def main(path):
-    layout = layers.new_layout()
-    draw(layout)
-    layout.write(path)
-    print(f"wrote {path}: write_driver {WIDTH} x {HEIGHT} um")
+    layers.write_cell(draw, path, f"write_driver {WIDTH} x {HEIGHT} um")
 
 
 if __name__ == "__main__":
