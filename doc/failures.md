@@ -67,12 +67,15 @@ the precharge is on in sleep at either clock level.
 
 ## Bitline split far above the plan
 
-The split at sense enable is 440 to 985 mV on a one-column scratch bench across
-the corners, against the plan's 150 to 400 mV. The cell's read current is 73 to
-163 uA (cell_snm, 30 samples) where the plan assumed 15 uA at ss, and se fires
-0.15 to 0.3 ns after the wordline. The split is far above the 100 mV row, so
-the chain was left as it is. A larger split costs some read energy, which
-macro_power measures.
+The split at sense enable is 670 to 997 mV on macro_read with the extracted
+column across the five corners (the `signoff run` of CI), against the plan's
+150 to 400 mV. The cell's read current is 64 to 174 uA over the corners and
+crossings (cell_snm, 30 samples) where the plan assumed 15 uA at ss, and the
+extracted bitline carries 12 fF of wire where the plan assumed 35 fF of load.
+se fires 0.15 to 0.3 ns after the wordline, and the low bitline keeps falling
+for about 0.5 ns after the cut, to about 0.15 V at sf. The split is far above
+the 100 mV row, so the chain was left as it is. The larger swing costs read
+energy, which macro_power measures (339 uW at tt against 400 uW).
 
 ## Retention level spread wider than its band
 
