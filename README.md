@@ -90,8 +90,8 @@ in `doc/column_floorplan.md`.
 
 `signoff/column.toml` signs the column off on its own: zero errors in the
 kit's KLayout deck and in Magic, an LVS match against `macro/column.sp` and
-its leaf cells (132 devices), and two rows on the extracted column at the five
-corners.
+its leaf cells (157 devices on each side in netgen), and two rows on the
+extracted column at the five corners.
 
 | row | limit | figure, extracted (worst corner) | range over the five corners | status |
 |---|---|---|---|---|
