@@ -50,14 +50,13 @@ clean:
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
 CROSSING_JOBS ?= 5
 
+# signoff sim of config $(1) and benches $(2) at every crossing into build/crossings/$(3)
+crossing_run = signoff sim $(1) $(2) --corner $(CROSSINGS) -j $(CROSSING_JOBS) \
+	  --out build/crossings/$(3) > build/crossings/$(3).log 2>&1; \
+	  status=$$?; cat build/crossings/$(3).log; exit $$status
+
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim crossings/crossings_column.toml column_read column_offset --corner $(CROSSINGS) \
-	  -j $(CROSSING_JOBS) --out build/crossings/column > build/crossings/column.log 2>&1; \
-	  status=$$?; cat build/crossings/column.log; exit $$status
-	signoff sim crossings/crossings_sram16x16.toml cell_snm cell_write sa_offset macro_read macro_rw \
-	  --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/sram16x16 > build/crossings/sram16x16.log 2>&1; \
-	  status=$$?; cat build/crossings/sram16x16.log; exit $$status
-	signoff sim crossings/crossings_sram16x16.toml macro_retention --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/retention > build/crossings/retention.log 2>&1; \
-	  status=$$?; cat build/crossings/retention.log; exit $$status
+	$(call crossing_run,crossings/crossings_column.toml,column_read column_offset,column)
+	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset macro_read macro_rw,sram16x16)
+	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention --samples 0,retention)

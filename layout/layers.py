@@ -65,13 +65,13 @@ def licon(cell, x, y):
 
 def licon_diff(cell, x, y):
     """Diffusion contact with its li pad, centred at (x, y); the diffusion is the caller's."""
-    square(cell, "licon", x, y, LICON)
+    licon(cell, x, y)
     box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
 
 def licon_poly(cell, x, y):
     """Poly contact with its poly pad, npc and li pad."""
-    square(cell, "licon", x, y, LICON)
+    licon(cell, x, y)
     box(cell, "poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
     box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
     box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)

@@ -274,8 +274,9 @@ def main(argv=None):
     try:
         folder = Path(args.dir)
         print(f"checking the cells in {folder / 'run.log'}", file=sys.stderr)
+        start = load_start(folder / "run.log")
         for solution in load_solutions(folder / "run.log"):
-            check_cells(solution, load_start(folder / "run.log"))
+            check_cells(solution, start)
             check_logic(solution, args.vdd)
         print(f"reading {folder / 'waves.txt'}", file=sys.stderr)
         waves = load_waves(folder / "waves.txt")
