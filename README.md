@@ -198,8 +198,10 @@ Run the tests (measurement scripts and the gate-level sequencer bench):
 from their scripts (`macro/gen_netlists.py`, `benches/gen_benches.py`) and
 draws the column into `build/layout/`. `.ci/run` installs what it needs,
 builds everything, runs the tests and then `signoff run` on every
-configuration. CI took 73 min of wall time on 8 cores (4,384 s), against the
-specification's aim of 30 min and the 45 min set for this release. Six runs go at once, because each macro run
+configuration. Two CI runs of this release on clean clones took 73 min
+(4,384 s) and 97 min (5,794 s) of wall time on 8 cores, with the same
+figures, against the specification's aim of 30 min and the 45 min set for
+this release. Six runs go at once, because each macro run
 holds about 3 GB.
 
 ## Benches
