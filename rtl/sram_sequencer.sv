@@ -26,10 +26,13 @@ module sram_sequencer (
   logic clk_buf;
   logic reset_n;
   logic [1:0] reset_pipe;
+  logic [2:0] reset_chain;
+  logic reset_d2_n;
   logic access;
   logic active;
   logic write_active;
   logic read_active;
+  logic sense_active;
   logic [3:0] pd_a_next;
   logic [3:0] pd_b_next;
   logic asleep;
@@ -57,6 +60,14 @@ module sram_sequencer (
 
   sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_pipe[1]), .X(reset_n));
 
+  // Delay reset for the pd and sense flops
+  // The pd lines and sa_pre_n take reset through the cells of the late chain,
+  // so wl_en, wen and se fall first, as they do before clk_d2 in an access.
+  sky130_fd_sc_hd__dlygate4sd3_1  reset_delay0 (.A(reset_n),        .X(reset_chain[0]));
+  sky130_fd_sc_hd__dlygate4sd3_1  reset_delay1 (.A(reset_chain[0]), .X(reset_chain[1]));
+  sky130_fd_sc_hd__clkdlybuf4s25_1 reset_delay2 (.A(reset_chain[1]), .X(reset_chain[2]));
+  sky130_fd_sc_hd__buf_4 late_reset_buffer (.A(reset_chain[2]), .X(reset_d2_n));
+
   // Access request
   assign access = ready & cs;
 
@@ -71,6 +82,11 @@ module sram_sequencer (
       read_active  <= access & ~we;
     end
 
+  // Register sense-amplifier release
+  always_ff @(posedge clk_buf or negedge reset_d2_n)
+    if (!reset_d2_n) sense_active <= 1'b0;
+    else             sense_active <= access & ~we;
+
   // Predecode address
   always_comb begin
     pd_a_next = pd_a;
@@ -84,14 +100,14 @@ module sram_sequencer (
   // Register predecoded lines
   // These flops drive the decoder inputs directly, so they are sized for the
   // 30 fF line load; bit 0 resets high to keep each group one-hot.
-  sky130_fd_sc_hd__dfstp_4 pd_a_flop0 (.CLK(clk_buf), .D(pd_a_next[0]), .SET_B(reset_n), .Q(pd_a[0]));
-  sky130_fd_sc_hd__dfstp_4 pd_b_flop0 (.CLK(clk_buf), .D(pd_b_next[0]), .SET_B(reset_n), .Q(pd_b[0]));
+  sky130_fd_sc_hd__dfstp_4 pd_a_flop0 (.CLK(clk_buf), .D(pd_a_next[0]), .SET_B(reset_d2_n), .Q(pd_a[0]));
+  sky130_fd_sc_hd__dfstp_4 pd_b_flop0 (.CLK(clk_buf), .D(pd_b_next[0]), .SET_B(reset_d2_n), .Q(pd_b[0]));
 
   for (genvar bit_index = 1; bit_index < 4; bit_index++) begin : pd_flops
     sky130_fd_sc_hd__dfrtp_4 pd_a_flop (.CLK(clk_buf), .D(pd_a_next[bit_index]),
-                                        .RESET_B(reset_n), .Q(pd_a[bit_index]));
+                                        .RESET_B(reset_d2_n), .Q(pd_a[bit_index]));
     sky130_fd_sc_hd__dfrtp_4 pd_b_flop (.CLK(clk_buf), .D(pd_b_next[bit_index]),
-                                        .RESET_B(reset_n), .Q(pd_b[bit_index]));
+                                        .RESET_B(reset_d2_n), .Q(pd_b[bit_index]));
   end
 
   // Sleep and wake control
@@ -121,7 +137,8 @@ module sram_sequencer (
   // Delay wordline edge
   // clk_d must rise after the predecode flops and pre_n have settled.
   sky130_fd_sc_hd__dlygate4sd3_1  early_delay0 (.A(clk_buf),        .X(early_chain[0]));
-  sky130_fd_sc_hd__clkdlybuf4s25_1 early_delay1 (.A(early_chain[0]), .X(clk_d));
+  sky130_fd_sc_hd__clkdlybuf4s25_1 early_delay1 (.A(early_chain[0]), .X(early_chain[1]));
+  sky130_fd_sc_hd__clkbuf_1       early_delay2 (.A(early_chain[1]), .X(clk_d));
 
   // Delay precharge edge
   // clk_d2 lets the wordline and se fall before precharge returns. The slow
@@ -152,7 +169,7 @@ module sram_sequencer (
   // Asleep forces the precharge on at once, also with the clock stopped high
   sky130_fd_sc_hd__o211a_1 pre_gate_cell  (.A1(clk_buf), .A2(clk_d2), .B1(precharge_enable), .C1(awake),
                                            .X(pre_gate));
-  sky130_fd_sc_hd__o21a_1 sense_gate_cell (.A1(clk_d),   .A2(clk_d2), .B1(read_active),      .X(sense_gate));
+  sky130_fd_sc_hd__o21a_1 sense_gate_cell (.A1(clk_d),   .A2(clk_d2), .B1(sense_active),     .X(sense_gate));
 
   // Drive macro control lines
   sky130_fd_sc_hd__buf_12 wl_driver    (.A(wl_gate),    .X(wl_en));
