@@ -3,13 +3,13 @@
 PYTHON ?= python3
 LAYOUT_BUILD := build/layout
 LAYOUT_SOURCES := $(wildcard layout/*.py)
-YOSYS ?= yosys
-RTL_BUILD := build/rtl
-SEQUENCER_SOURCES := rtl/sram_sequencer.sv rtl/synth.tcl
+FLOW_BUILD := build/flow
+FLOW_RESULTS := $(FLOW_BUILD)/orfs/results/sky130hd/sram_sequencer/base
+FLOW_SOURCES := rtl/sram_sequencer.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/seq_flow.py
 
 .PHONY: all clean netlists benches layout test crossings
 
-all: $(RTL_BUILD)/sram_sequencer.spice netlists benches layout
+all: $(FLOW_BUILD)/sram_sequencer.spice netlists benches layout
 
 # Column and macro netlists
 netlists: macro/column.sp macro/sram16x16.sp
@@ -18,9 +18,12 @@ macro/column.sp macro/sram16x16.sp &: macro/gen_netlists.py
 	$(PYTHON) macro/gen_netlists.py
 
 # Whole-macro testbenches
-benches: benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp
+BENCH_DECKS := benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp \
+	benches/macro_retention.sp benches/macro_retention_complement.sp
 
-benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp benches/macro_retention.sp &: benches/gen_benches.py $(RTL_BUILD)/sram_sequencer.spice
+benches: $(BENCH_DECKS)
+
+$(BENCH_DECKS) &: benches/gen_benches.py $(FLOW_BUILD)/sram_sequencer.spice
 	$(PYTHON) benches/gen_benches.py
 
 # Drawn column
@@ -30,21 +33,21 @@ $(LAYOUT_BUILD)/column.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(LAYOUT_BUILD)
 	$(PYTHON) layout/column.py $@
 
-# Unit tests and the sequencer bench
-test: $(RTL_BUILD)/sram_sequencer.spice
+# Unit tests and the sequencer bench on the routed netlist
+test: $(FLOW_BUILD)/sram_sequencer.spice
 	$(PYTHON) -m pytest -q tests
 
-# Sequencer gates
-$(RTL_BUILD)/sram_sequencer.json $(RTL_BUILD)/sram_sequencer.v &: $(SEQUENCER_SOURCES)
-	@mkdir -p $(RTL_BUILD)
-	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -c rtl/synth.tcl
+# Routed sequencer through the kit's OpenROAD flow
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
+	rm -rf $(FLOW_BUILD)/orfs
+	$(PYTHON) flow/seq_flow.py build --work $(FLOW_BUILD)/orfs
 
-# Sequencer SPICE netlist
-$(RTL_BUILD)/sram_sequencer.spice: $(RTL_BUILD)/sram_sequencer.json rtl/verilog_to_spice.py
-	$(PYTHON) rtl/verilog_to_spice.py $< $@
+# Routed sequencer SPICE netlist with its wire capacitance
+$(FLOW_BUILD)/sram_sequencer.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef flow/routed_to_spice.py
+	$(PYTHON) flow/routed_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
 
 clean:
-	rm -rf build/rtl build/layout
+	rm -rf build/layout build/flow
 
 # Crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high

@@ -1,4 +1,4 @@
-# Sequencer synthesis to sky130_fd_sc_hd
+# Quick sequencer synthesis to sky130_fd_sc_hd, for the tests
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out_dir build/rtl
@@ -28,6 +28,4 @@ yosys check -assert
 # Write netlists and cell count
 file mkdir $out_dir
 yosys tee -o $out_dir/sram_sequencer.stat stat -liberty $liberty
-# The kit cells go along as blackbox modules, with their pin directions
-yosys write_json $out_dir/sram_sequencer.json
 yosys write_verilog -noattr -noexpr $out_dir/sram_sequencer.v

@@ -1,0 +1,13 @@
+# Clock tree hook of the sequencer flow
+
+source $::env(PROJECT_ROOT)/flow/keep_cells.tcl
+
+# Leave the hand-placed clkbuf_16 and gates to drive every clock pin. A tree
+# below the clkbuf_16 balances the flops against the delay chain's input and
+# puts about 2 ns of buffers ahead of the predecode flops, which the wordline
+# delay is not sized for.
+set skipped {}
+foreach net [kept_nets] {
+  lappend skipped [$net getName]
+}
+set_cts_config -skip_nets $skipped
