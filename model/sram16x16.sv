@@ -1,0 +1,155 @@
+// sram16x16 real-number model
+
+`timescale 1ns / 1ps
+
+// Every delay counts from the control edge that starts it. The sequencer's
+// kit cell models switch those edges at the clock pin (zero-delay gates), so
+// the delays below are clock-pin delays, as the model bench measures them.
+// The defaults are typical figures for the tt corner (1.8 V, 27 C) and stand
+// until the model bench overrides them with its own block runs.
+module sram16x16_array #(
+  parameter real T_CLK_WL_NS   = 1.0,    // clock pin to the selected wordline at 90 % of VDD
+  parameter real T_CLK_RDGO_NS = 1.0,    // clock pin to rd_go
+  parameter real T_SE_DELAY_NS = 0.25,   // rd_go to se, se_delay with its load
+  parameter real I_READ_UA     = 40.0,   // cell read current from a precharged bitline
+  parameter real C_BL_FF       = 40.0,   // bitline capacitance of the extracted column
+  parameter real OFFSET_MV     = 1.0,    // sense-amplifier offset, nominal devices
+  parameter real SPLIT_REF_MV  = 200.0,  // split at which T_RESOLVE_NS holds
+  parameter real T_RESOLVE_NS  = 0.3,    // se to latch decision at SPLIT_REF_MV
+  parameter real TAU_SA_NS     = 0.05,   // latch regeneration time constant
+  parameter real T_DOUT_NS     = 0.3     // latch decision to dout at half swing
+) (
+  input  logic [3:0]  pd_a, pd_b,
+  input  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q,
+  input  logic [15:0] din_q,
+  output logic [15:0] dout
+);
+
+  logic [15:0] memory [16];
+  logic [15:0] rows;
+  logic        wl_drive;
+  logic        se;
+  logic        wordline;
+  logic        wordline_rose = 1'b0;
+  logic        collision = 1'b0;
+  real         wordline_ns = 0.0;
+  real         split_mv = 0.0;
+  real         margin_mv;
+  real         resolve_ns;
+  logic [15:0] data;
+
+  initial dout = 'x;
+
+  // Select rows from the predecode lines
+  function automatic logic [15:0] decode(input logic [3:0] a, input logic [3:0] b);
+    for (int row = 0; row < 16; row++) decode[row] = a[row % 4] & b[row / 4];
+  endfunction
+
+  // Read the selected cells; rows that disagree leave that bit unknown
+  function automatic logic [15:0] cells(input logic [15:0] selected);
+    logic [15:0] word;
+    logic found;
+    word = 'x;
+    found = 1'b0;
+    if ($isunknown(selected)) return 'x;
+    for (int row = 0; row < 16; row++)
+      if (selected[row]) begin
+        if (!found) word = memory[row];
+        else
+          for (int bit_index = 0; bit_index < 16; bit_index++)
+            if (word[bit_index] !== memory[row][bit_index]) word[bit_index] = 1'bx;
+        found = 1'b1;
+      end
+    return word;
+  endfunction
+
+  // Delay the wordline enable and rd_go
+  // The delays are inertial, so a pulse shorter than the delay (a zero-delay
+  // gate's glitch at a clock edge) never reaches the wordline or se, as it
+  // would not through the real driver and chain.
+  assign #(T_CLK_WL_NS) wl_drive = wl_en;
+  assign #(T_CLK_RDGO_NS + T_SE_DELAY_NS) se = rd_go;
+
+  // Cut the wordline with se
+  assign wordline = wl_drive & ~se;
+
+  // Flag a bitline collision
+  // A wordline enable that rises before the precharge is released, or an
+  // access in sleep, leaves the bitlines fought over.
+  always @(posedge wl_en) begin
+    collision = (pre_n !== 1'b1) || (sleep_q !== 1'b0);
+    wordline_rose = 1'b0;
+  end
+
+  always @(posedge wordline) begin
+    rows = decode(pd_a, pd_b);
+    wordline_ns = $realtime;
+    wordline_rose = 1'b1;
+    if (pre_n !== 1'b1 || sleep_q !== 1'b0) collision = 1'b1;
+  end
+
+  always @(negedge pre_n) if (wordline) collision = 1'b1;
+
+  // Write while the wordline and wen are high
+  always @(posedge wordline or din_q or wen)
+    if (wordline === 1'b1 && wen !== 1'b0)
+      for (int row = 0; row < 16; row++)
+        if (rows[row] !== 1'b0)
+          memory[row] = (collision || wen !== 1'b1 || rows[row] !== 1'b1) ? 'x : din_q;
+
+  // Develop the split and sense it at se
+  always @(posedge se) begin
+    split_mv = wordline_rose ? 1000.0 * I_READ_UA * ($realtime - wordline_ns) / C_BL_FF : 0.0;
+    margin_mv = split_mv - (OFFSET_MV < 0.0 ? -OFFSET_MV : OFFSET_MV);
+    if (collision || sa_pre_n !== 1'b1 || margin_mv <= 0.0) begin
+      data = 'x;
+      resolve_ns = T_RESOLVE_NS;
+    end else begin
+      data = cells(rows);
+      resolve_ns = T_RESOLVE_NS + TAU_SA_NS * $ln(SPLIT_REF_MV / margin_mv);
+      if (resolve_ns < 0.0) resolve_ns = 0.0;
+    end
+    dout <= #(resolve_ns + T_DOUT_NS) data;
+  end
+
+endmodule
+
+
+module sram16x16 #(
+  parameter real T_CLK_WL_NS   = 1.0,
+  parameter real T_CLK_RDGO_NS = 1.0,
+  parameter real T_SE_DELAY_NS = 0.25,
+  parameter real I_READ_UA     = 40.0,
+  parameter real C_BL_FF       = 40.0,
+  parameter real OFFSET_MV     = 1.0,
+  parameter real SPLIT_REF_MV  = 200.0,
+  parameter real T_RESOLVE_NS  = 0.3,
+  parameter real TAU_SA_NS     = 0.05,
+  parameter real T_DOUT_NS     = 0.3
+) (
+  input  logic        clk, rst_n, cs, we, sleep,
+  input  logic [3:0]  addr,
+  input  logic [15:0] din,
+  output logic [15:0] dout,
+  output logic        ready
+);
+
+  logic [3:0]  pd_a, pd_b;
+  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q;
+  logic [15:0] din_q;
+
+  sram_sequencer sequencer (
+    .clk, .rst_n, .cs, .we, .sleep, .addr, .din,
+    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .din_q, .sleep_q, .ready
+  );
+
+  sram16x16_array #(
+    .T_CLK_WL_NS(T_CLK_WL_NS), .T_CLK_RDGO_NS(T_CLK_RDGO_NS), .T_SE_DELAY_NS(T_SE_DELAY_NS),
+    .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF), .OFFSET_MV(OFFSET_MV),
+    .SPLIT_REF_MV(SPLIT_REF_MV), .T_RESOLVE_NS(T_RESOLVE_NS), .TAU_SA_NS(TAU_SA_NS),
+    .T_DOUT_NS(T_DOUT_NS)
+  ) array (
+    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .sleep_q, .din_q, .dout
+  );
+
+endmodule
