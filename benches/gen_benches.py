@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-macro testbenches of sram16x16."""
 
+import re
 from pathlib import Path
 
 ROWS = 16
@@ -212,20 +213,22 @@ def cell_ic(words):
     return lines
 
 
-def retention_cells():
-    """Hints on both nodes of every cell, the low node at ground.
+def retention_cells(pattern):
+    """The low node of every cell held at ground in the operating point, the high node hinted.
 
     The hint on the high node sits near the settled vdda of every corner
-    (0.56 to 0.71 of VDD). A hint on q alone, released in the operating
-    point, left a cell near its metastable point at sf with vdda 40 mV low.
+    (0.56 to 0.71 of VDD). With hints alone, the mismatch draws at ss sent
+    the operating point into gmin stepping, which released them and left
+    cells at their metastable point with vdda 0.11 V low. The low node of a
+    retaining cell sits at ground, so holding it there leaves the settled
+    level of vdda to the clamp and the leakage.
     """
     lines = []
     for row in range(ROWS):
         for bit in range(BITS):
-            one = bit_of(stored_word(row), bit)
-            q = f"{{0.6*vdd*(pattern == {1 - one})}}"
-            qb = f"{{0.6*vdd*(pattern == {one})}}"
-            lines.append(f".nodeset v(xdut.xcol{bit}.q{row})={q} v(xdut.xcol{bit}.qb{row})={qb}")
+            high, low = ("q", "qb") if bit_of(stored_word(row), bit) != pattern else ("qb", "q")
+            lines.append(f".nodeset v(xdut.xcol{bit}.{high}{row})={{0.6*vdd}}")
+            lines.append(f".ic v(xdut.xcol{bit}.{low}{row})=0")
     return lines
 
 
@@ -250,11 +253,38 @@ def save_list(extra=()):
     return nodes
 
 
+def cell_nodes():
+    nodes = []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            nodes += [f"v(xdut.xcol{bit}.q{row})", f"v(xdut.xcol{bit}.qb{row})"]
+    return nodes
+
+
+def cell_check(label, time_ns, words):
+    """Every cell's q less qb at time_ns, and the words that the rows must hold."""
+    lines = []
+    for row in range(ROWS):
+        for bit in range(BITS):
+            name = f"cell{label}_{row}_{bit}"
+            lines.append(f"let {name}_diff = v(xdut.xcol{bit}.q{row}) - v(xdut.xcol{bit}.qb{row})")
+            lines.append(f"meas tran {name} find {name}_diff at={time_ns:.4f}n")
+    lines += [f"echo \"expect cells {label} {time_ns:.4f} {row} {word:04x}\""
+              for row, word in sorted(words.items())]
+    return lines
+
+
 def bitline_nodes():
     nodes = []
     for bit in range(BITS):
         nodes += [f"v(xdut.xcol{bit}.bl)", f"v(xdut.xcol{bit}.blb)"]
     return nodes
+
+
+def step_nodes():
+    """Predecode, wordline enable, precharge and the two rows that macro_read selects."""
+    nodes = [f"v(xdut.pd_{group}{bit})" for group in "ab" for bit in range(4)]
+    return nodes + ["v(xdut.wl_en)", "v(xdut.pre_n)", "v(xdut.wl0)", "v(xdut.wl15)"]
 
 
 def control(stimulus, nodes, measures=(), written=None):
@@ -278,14 +308,17 @@ def macro_rw(netlist_path):
     # Start ready, as after a completed reset, at the fast clock
     stimulus = Stimulus(FAST_PERIOD_NS)
 
-    # Write each word over its complement and read it straight back.
+    # Write each word over its complement and read it straight back. Odd
+    # words are the complements of the even ones, so every other read turns
+    # every bit of dout over.
     for address in range(ROWS):
         stimulus.write(address, stored_word(address))
         stimulus.read(address, stored_word(address))
 
-    # Read in reverse, so every address also follows its complement.
-    for address in reversed(range(ROWS)):
-        stimulus.read(address, stored_word(address))
+    # Check every cell once the last read is over, so a write that reached
+    # another row shows.
+    words = {row: stored_word(row) for row in range(ROWS)}
+    checks = cell_check(1, stimulus.stop_ns() - 1.0, words)
 
     start = {row: ~stored_word(row) & MASK for row in range(ROWS)}
     lines = header("macro_rw: 16 words written over their complements and read back")
@@ -294,7 +327,7 @@ def macro_rw(netlist_path):
     lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* every cell starts at the complement of the bit written to it"]
     lines += cell_ic(start)
-    lines += control(stimulus, save_list()) + start_lines(start)
+    lines += control(stimulus, save_list(cell_nodes()), checks, save_list()) + start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -318,7 +351,7 @@ def macro_read(netlist_path):
     lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* row 0 holds the word, row 15 its complement, the others the pattern"]
     lines += cell_ic(start)
-    lines += control(stimulus, save_list(bitline_nodes())) + start_lines(start)
+    lines += control(stimulus, save_list(bitline_nodes() + step_nodes())) + start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -371,25 +404,37 @@ FLOP_NODES = {
 # flop is set, because the operating point can leave an unset one between the
 # rails (read_active at 0.62 V at ss).
 IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0,
-              "read_active": 0, "wake_count0": 0, "wake_count1": 0,
+              "read_active": 0, "sense_active": 0, "wake_count0": 0, "wake_count1": 0,
               "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
               "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
 READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
 ASLEEP_STATE = {"asleep": 1, "ready": 0} | IDLE_FLOPS
 
 
-def flop_instances(netlist_path):
-    """Instance name and cell of the kit flop that drives each net."""
+def flop_instances(netlist_path, names=()):
+    """Instance name and cell of the kit flop that drives each net.
+    A flop whose output net is not among names is also found through the
+    kit buffers that follow it, as where the flow has buffered a flop.
+    """
     drivers = {}
+    buffers = {}
     for line in Path(netlist_path).read_text().splitlines():
         words = line.split()
         if words and words[-1] in FLOP_NODES:
             drivers[words[-2]] = (words[0], words[-1])
+        elif words and re.fullmatch(r"sky130_fd_sc_hd__(clk)?buf_\d+", words[-1]):
+            buffers[words[1]] = words[-2]
+    for net in [net for net in drivers if net not in names]:
+        follow = net
+        while follow in buffers and follow not in names:
+            follow = buffers[follow]
+        if follow in names and follow not in drivers:
+            drivers[follow] = drivers.pop(net)
     return drivers
 
 
 def sequencer_ic(netlist_path, state):
-    drivers = flop_instances(netlist_path)
+    drivers = flop_instances(netlist_path, state)
     if set(drivers) != set(state):
         raise SystemExit(f"gen_benches: the flops of {netlist_path} drive "
                          f"{', '.join(sorted(drivers))}, not {', '.join(sorted(state))}")
@@ -400,34 +445,11 @@ def sequencer_ic(netlist_path, state):
     return lines
 
 
-class Merged:
-    """Two stimuli on one clock, chosen by the deck parameter pattern."""
-
-    def __init__(self, first, second):
-        assert len(first.cycles) == len(second.cycles)
-        assert first.pauses == second.pauses
-        assert first.periods == second.periods
-        self.first, self.second = first, second
-
-    def pwl(self, pin):
-        first = dict(self.first.pwl(pin))
-        second = dict(self.second.pwl(pin))
-        points = []
-        for time in sorted(set(first) | set(second)):
-            a = self.first.level_at(pin, time)
-            b = self.second.level_at(pin, time)
-            if a == b:
-                points.append((time, a))
-            else:
-                points.append((time, "{vdd*(1-pattern)}" if a else "{vdd*pattern}"))
-        return points
-
-
 def retention_stimulus(pattern):
-    """Asleep from time 0, one power-down, wake, then read every word.
+    """Asleep from time 0, one power-down, wake, the first read and a write.
 
-    Both power-downs share one clock, so the sleep wake waits two edges
-    asleep and reaches its first read at the same edge as the reset wake.
+    Pattern 0 is woken by sleep and pattern 1 by reset. The sleep wake waits
+    two edges asleep, so both reach their first read at the same edge.
     """
     stimulus = Stimulus(FAST_PERIOD_NS, sleep=1)
     stimulus.pause(RETENTION_SLEEP_NS)
@@ -447,80 +469,86 @@ def retention_stimulus(pattern):
         stimulus.idle(RESET_WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
         wake = ("rst_n", stimulus.change_ns(1))
 
-    # First read at the wake clock, the rest at the fast clock
+    # First read at the wake clock, then a write of word 1 over its
+    # complement into cells that carry their mismatch, and one idle cycle
+    # before every cell is checked
     stimulus.read(0, word(0), period_ns=WAKE_PERIOD_NS)
-    for address in range(1, ROWS):
-        stimulus.read(address, word(address))
-    return stimulus, wake
+    stimulus.write(1, ~word(1) & MASK)
+    stimulus.idle(1)
+    return stimulus, {row: word(row) for row in range(ROWS)} | {1: ~word(1) & MASK}, wake
 
 
-def macro_retention(netlist_path):
-    runs = [retention_stimulus(0), retention_stimulus(1)]
-    first = runs[0][0]
-    merged = Merged(first, runs[1][0])
-    stop_ns = first.stop_ns()
-    sleep_end_ns = first.change_ns(0) - 5.0
+def macro_retention(netlist_path, pattern):
+    """One 10 us power-down from the settled sleep state: the pattern, or its complement.
+
+    Each pattern is a deck of its own, because the node held low in the
+    operating point differs between them.
+    """
+    stimulus, words, wake = retention_stimulus(pattern)
+    index = pattern + 1
+    stop_ns = stimulus.stop_ns()
+    sleep_end_ns = stimulus.change_ns(0) - 5.0
+    # Cells are checked at the end of the idle cycle after the write, with
+    # the wordline off and vdda back at VDD.
+    check_ns = stop_ns - 1.0
 
     nodes = save_list(["v(xdut.vdda)", "v(rst_n)"])
-    lines = header("macro_retention: 10 us power-downs from the settled sleep state, "
-                   "pattern then complement")
-    lines += [".param pattern=0", ""]
-    lines += drivers(merged, first.clock_pwl()) + [""] + macro_instance()
+    kind = "pattern, woken by sleep" if pattern == 0 else "complement, woken by reset"
+    lines = header(f"macro_retention: 10 us power-down from the settled sleep state, {kind}")
+    lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer asleep after a completed reset"]
     lines += sequencer_ic(netlist_path, ASLEEP_STATE)
-    lines += ["", "* cells hint their state to the operating point, which settles vdda",
-              "* with the switch off; pattern 1 stores the complement"]
-    lines += retention_cells()
+    lines += ["", "* cells set for the operating point, which settles vdda with the switch off"]
+    lines += retention_cells(pattern)
     # The column is simulated extracted, where the sense amplifier's hold net
     # is the flat net xsa_hold (xsa.hold on the schematic). ngspice refuses an
-    # .ic with an expression on a net that does not exist, so a run on the
-    # schematic column stops here rather than starting from an unset dout.
+    # .ic on a net that does not exist, so a run on the schematic column stops
+    # here rather than starting from an unset dout.
     lines += ["", "* dout starts at the complement of the first word read after wake",
               "* (hold net of the extracted column's sense amplifier)"]
-    first_word = stored_word(0)
+    first_word = words[0]
     for bit in range(BITS):
-        one = bit_of(first_word, bit)
-        lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={{vdd*(pattern == {one})}}")
+        lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={level_text(1 - bit_of(first_word, bit))}")
 
-    # Each power-down averages the supplies from 1 us on, when the edges of the
-    # operating point have died away, to the end of the sleep.
-    lines += ["", ".control"]
-    for index, (stimulus, wake) in enumerate(runs, start=1):
-        if index > 1:
-            lines += [f"alterparam pattern = {index - 1}", "reset"]
-        lines += [
-            "save " + " ".join(nodes + ["i(vdd)", "i(vdd_array)"]),
-            f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
-            f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
-            f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
-            f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
-            f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
-            f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
-            f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
-            f"let iret{index} = -array{index} * 1e6",
-            f"let isleep{index} = -(core{index} + array{index}) * 1e6",
-            f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
-            f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
-            f"echo \"iret_ua = $&iret{index}\"",
-            f"echo \"isleep_ua = $&isleep{index}\"",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata waves_{index}.txt " + " ".join(nodes),
-            f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
-        ]
-        for cycle, address, word, _ in stimulus.expect:
-            lines.append(f"echo \"expect retention {index} read {stimulus.edge_ns(cycle):.4f} "
-                         f"{address} {word:04x}\"")
+    # Average the supplies from 1 us on, when the edges of the operating
+    # point have died away, to the end of the sleep.
+    lines += [
+        "",
+        ".control",
+        "save " + " ".join(nodes + ["i(vdd)", "i(vdd_array)"] + cell_nodes()),
+        f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
+        f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
+        f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
+        f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+        f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
+        f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
+        f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
+        f"let iret{index} = -array{index} * 1e6",
+        f"let isleep{index} = -(core{index} + array{index}) * 1e6",
+        f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
+        f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
+        f"echo \"iret_ua = $&iret{index}\"",
+        f"echo \"isleep_ua = $&isleep{index}\"",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata waves_{index}.txt " + " ".join(nodes),
+        f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
+    ]
+    for cycle, address, word, _ in stimulus.expect:
+        lines.append(f"echo \"expect retention {index} read {stimulus.edge_ns(cycle):.4f} "
+                     f"{address} {word:04x}\"")
+    lines += cell_check(index, check_ns, words)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def main():
     here = Path(__file__).resolve().parent
-    netlist = here.parent / "build" / "rtl" / "sram_sequencer.spice"
+    netlist = here.parent / "build" / "flow" / "sram_sequencer.spice"
     for name, text in (("macro_rw", macro_rw(netlist)), ("macro_read", macro_read(netlist)),
                        ("macro_power", macro_power(netlist)),
-                       ("macro_retention", macro_retention(netlist))):
+                       ("macro_retention", macro_retention(netlist, 0)),
+                       ("macro_retention_complement", macro_retention(netlist, 1))):
         (here / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")
 

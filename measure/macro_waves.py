@@ -16,6 +16,8 @@ ROWS = 16
 
 EXPECT = re.compile(r"^expect read (\S+) (\d+) ([0-9a-fA-F]{4}) (timed|untimed)\s*$")
 START = re.compile(r"^expect start (\d+) ([0-9a-fA-F]{4})\s*$")
+CELLS = re.compile(r"^expect cells (\d+) (\S+) (\d+) ([0-9a-fA-F]{4})\s*$")
+CELL_VALUE = re.compile(r"^cell(\d+)_(\d+)_(\d+)\s*=\s*(\S+)\s*$")
 SOLUTION = "Initial Transient Solution"
 NODE = re.compile(r"^(\S+)\s+(\S+)\s*$")
 
@@ -59,7 +61,7 @@ def load_expect(path):
     for line in path.read_text().splitlines():
         if not line.startswith("expect"):
             continue
-        if START.match(line.strip()):
+        if START.match(line.strip()) or CELLS.match(line.strip()):
             continue
         match = EXPECT.match(line.strip())
         if not match:
@@ -208,6 +210,45 @@ def read_errors(waves, reads, vdd):
     return errors
 
 
+def load_cell_checks(path):
+    """Cell checks of the deck: {label: (words by row, {(row, bit): q less qb})}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    checks = {}
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        expect, value = CELLS.match(line), CELL_VALUE.match(line)
+        if expect:
+            words, _ = checks.setdefault(int(expect.group(1)), ({}, {}))
+            words[int(expect.group(3))] = int(expect.group(4), 16)
+        elif value:
+            _, values = checks.setdefault(int(value.group(1)), ({}, {}))
+            try:
+                values[(int(value.group(2)), int(value.group(3)))] = float(value.group(4))
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed cell value {line!r}") from None
+        elif line.startswith("expect cells"):
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+    return checks
+
+
+def cell_errors(words, values, vdd):
+    """Cells that hold the wrong bit, or whose nodes are split by less than half the supply."""
+    errors = 0
+    for row in range(ROWS):
+        if row not in words:
+            raise MeasureError(f"no expected word for row {row} in the cell check")
+        for bit in range(BITS):
+            if (row, bit) not in values:
+                raise MeasureError(f"no value for the cell of row {row}, bit {bit}")
+            split = values[(row, bit)]
+            one = bool((words[row] >> bit) & 1)
+            if abs(split) < vdd / 2 or (split > 0) != one:
+                errors += 1
+    return errors
+
+
 def access_times(waves, reads, vdd):
     """Clock pin to dout at half supply, for each bit that must toggle."""
     time = waves["time"]
@@ -255,6 +296,62 @@ def bitline_split(waves, reads, vdd):
     return min(splits)
 
 
+def settle_time(time, values, start, stop, vdd):
+    """Last time in (start, stop) that values entered the 10 to 90 % band of its final rail."""
+    final = value_at(time, values, stop) > vdd / 2
+    found = crossings(time, values, (0.9 if final else 0.1) * vdd, rising=final)
+    found = found[(found > start) & (found < stop)]
+    return float(found[-1]) if len(found) else None
+
+
+def last_crossing(waves, node, level, rising, start, stop, what):
+    time = waves["time"]
+    found = crossings(time, wave(waves, node), level, rising)
+    found = found[(found > start) & (found < stop)]
+    if len(found) == 0:
+        raise MeasureError(f"{node} missing its edge on {what}")
+    return float(found[-1])
+
+
+def step_margins(waves, reads, vdd):
+    """Worst margins of access steps 2 and 5 over every read.
+
+    Step 2: wl_en rises through half supply after the predecode lines have
+    settled within 10 % of their rails and pre_n has risen to 90 %. Step 5:
+    pre_n falls through half supply after the selected wordline is below
+    0.1 V and se below 10 % of the supply.
+    """
+    time = waves["time"]
+    predecode = [f"xdut.pd_{group}{bit}" for group in "ab" for bit in range(4)]
+    wordline_margins, precharge_margins = [], []
+    for scheduled, address, _, _ in reads:
+        edge = clock_edge(waves, scheduled, vdd)
+        fall = window_end(waves, edge, vdd, rising=False)
+        end = window_end(waves, edge, vdd)
+        what = f"the read of {address} at {scheduled} ns"
+
+        # Step 2
+        enable = crossings(time, wave(waves, "xdut.wl_en"), vdd / 2, rising=True)
+        enable = enable[(enable > edge) & (enable < fall)]
+        if len(enable) != 1:
+            raise MeasureError(f"no single wl_en rise on {what}")
+        ready = [last_crossing(waves, "xdut.pre_n", 0.9 * vdd, True, edge, fall, what)]
+        for node in predecode:
+            settled = settle_time(time, wave(waves, node), edge, end, vdd)
+            if settled is not None:
+                ready.append(settled)
+        wordline_margins.append(float(enable[0]) - max(ready))
+
+        # Step 5
+        release = last_crossing(waves, "xdut.pre_n", vdd / 2, False, fall, end, what)
+        low = [last_crossing(waves, f"xdut.wl{address}", 0.1, False, edge, end, what),
+               last_crossing(waves, "xdut.se", 0.1 * vdd, False, edge, end, what)]
+        precharge_margins.append(release - max(low))
+    if not reads:
+        raise MeasureError("no read for the step margins")
+    return min(wordline_margins), min(precharge_margins)
+
+
 def run_arguments(parser, argv):
     """Run folder and supply, from the command line or from signoff's environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -268,7 +365,7 @@ def run_arguments(parser, argv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split"])
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "steps"])
     args = run_arguments(parser, argv)
 
     try:
@@ -283,11 +380,18 @@ def main(argv=None):
         reads = load_expect(folder / "run.log")
         print(f"{len(reads)} reads scheduled", file=sys.stderr)
         if "errors" in args.figures:
-            print(f"errors = {read_errors(waves, reads, args.vdd)}")
+            errors = read_errors(waves, reads, args.vdd)
+            for words, values in load_cell_checks(folder / "run.log").values():
+                errors += cell_errors(words, values, args.vdd)
+            print(f"errors = {errors}")
         if "access" in args.figures:
             print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
         if "split" in args.figures:
             print(f"split_mv = {bitline_split(waves, reads, args.vdd) * 1e3:.2f}")
+        if "steps" in args.figures:
+            wordline, precharge = step_margins(waves, reads, args.vdd)
+            print(f"wl_margin_ns = {wordline * 1e9:.4f}")
+            print(f"pre_margin_ns = {precharge * 1e9:.4f}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read errors and wake time of the retention bench's power-downs."""
+"""Lost bits and wake time of the retention bench's power-downs."""
 
 import argparse
 import re
@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from macro_waves import (BITS, MeasureError, check_cells, check_logic, clock_edge,  # noqa: E402
-                         crossings, load_solutions, load_waves, read_errors, run_arguments,
-                         wave, window_end)
+from macro_waves import (BITS, CELLS, MeasureError, cell_errors, check_cells,  # noqa: E402
+                         check_logic, clock_edge, crossings, load_cell_checks, load_solutions,
+                         load_waves, read_errors, run_arguments, wave, window_end)
 
 WAKE = re.compile(r"^expect retention (\d+) wake (clk|rst_n) (\S+)\s*$")
 READ = re.compile(r"^expect retention (\d+) read (\S+) (\d+) ([0-9a-fA-F]{4})\s*$")
@@ -28,6 +28,8 @@ def load_schedule(path):
             continue
         line = line.strip()
         wake, read = WAKE.match(line), READ.match(line)
+        if CELLS.match(line):
+            continue
         if wake:
             entry = downs.setdefault(int(wake.group(1)), {"wake": None, "reads": []})
             entry["wake"] = (wake.group(2), float(wake.group(3)))
@@ -85,6 +87,10 @@ def main(argv=None):
         for solution in solutions:
             check_cells(solution, {})
             check_logic(solution, args.vdd)
+        checks = load_cell_checks(folder / "run.log")
+        if sorted(checks) != sorted(downs):
+            raise MeasureError(f"cell checks for power-downs {sorted(checks)}, "
+                               f"scheduled {sorted(downs)}")
         errors = 0
         wakes = []
         for number in sorted(downs):
@@ -95,6 +101,7 @@ def main(argv=None):
             wakes.append(first_read_ns(waves, wake, entry["reads"][0], args.vdd))
             reads = [(scheduled, address, word, True) for scheduled, address, word in entry["reads"]]
             errors += read_errors(waves, reads, args.vdd)
+            errors += cell_errors(*checks[number], args.vdd)
         print(f"errors = {errors}")
         for value in wakes:
             print(f"wake_ns = {value * 1e9:.3f}")

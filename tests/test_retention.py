@@ -104,3 +104,42 @@ def test_missing_second_solution_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "initial solutions" in result.stderr
+
+
+def test_lost_and_weak_cells_count_one_error_each():
+    result = run(CASES / "retention_lost_cell")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["errors"] == [2]
+
+
+def test_missing_cell_value_fails(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    lines = (CASES / "retention_clean" / "run.log").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("cell2_7_3 ")]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "row 7, bit 3" in result.stderr
+
+
+def test_garbled_cell_value_fails(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    text = (CASES / "retention_clean" / "run.log").read_text()
+    start = text.index("cell1_5_5 ")
+    end = text.index("\n", start)
+    (tmp_path / "run.log").write_text(text[:start] + "cell1_5_5 = 1.8e+00x" + text[end:])
+    result = run(tmp_path)
+    assert result.returncode != 0
+
+
+def test_missing_cell_check_of_one_power_down_fails(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    lines = (CASES / "retention_clean" / "run.log").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith(("cell2_", "expect cells 2 "))]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "cell checks" in result.stderr
