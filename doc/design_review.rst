@@ -25,8 +25,9 @@ Findings of the first review
        driver fought the precharge and the next read latched the old split.
      - The falling edge drops wl_en, wen and rd_go first. pre_n and sa_pre_n
        fall through the later clock clk_d2, after the wordline and se are low.
-     - The Icarus sequencer bench (``tests/test_sequencer.py``) fails any
-       overlap of wen with precharge and any strobe rising with pre_n low.
+     - seq_sim, the Icarus bench of the timed sequencer around the model,
+       fails any overlap of wen with precharge and any strobe rising with
+       pre_n low. The planted fault ``pre_after_wl`` must fail it.
        macro_rw reads every word straight after writing it over its
        complement.
    * - R2
@@ -49,11 +50,13 @@ Findings of the first review
      - medium
      - At tt, ss and sf vdda never reached the clamp level in 10 us, so
        retention was never tested at the reduced supply.
-     - The retention bench starts each power-down from an operating point of
-       the sleeping macro with the cell states hinted, so vdda starts at its
-       settled level for the same mismatch draw.
-     - macro_retention prints vdda at the start and end of each power-down
-       (``vdda_start1_mv`` to ``vdda_end2_mv``) at every corner.
+     - The retention benches start each power-down from an operating point of
+       the sleeping macro with each cell's low node held at ground and its
+       high node hinted, so vdda starts at its settled level for the same
+       mismatch draw.
+     - macro_retention and macro_retention_complement print vdda at the
+       start and end of the power-down (``vdda_start1_mv`` to
+       ``vdda_end2_mv``) at every corner.
    * - R5
      - medium
      - The butterfly needed a copy of the cell, so a fault in the cell would
@@ -74,31 +77,36 @@ Findings of the first review
      - medium
      - One pattern tests each weak cell in its weak state only half the time,
        and a dout already equal to the word passes a read that never fired.
-     - Two power-downs per run, pattern then complement, with dout set to the
-       complement of the first word read after wake. wake_ns is timed at the
-       dout edges and a missing edge gives no value.
-     - macro_retention; ``tests/test_retention.py``.
+     - Two power-downs for each mismatch draw, the pattern (macro_retention)
+       and its complement (macro_retention_complement), with dout set to the
+       complement of the first word read after wake, and every cell's nodes
+       checked after wake. wake_ns is timed at the dout edges and a missing
+       edge gives no value.
+     - macro_retention with the locked rows, macro_retention_complement with
+       the project's own rows ``retention_complement`` and
+       ``wake_read_reset``; ``tests/test_retention.py``.
    * - R8
      - medium
      - A reset during sleep raised ready at once, so the first read ran on a
        cell near the retention level.
      - Reset clears ready and starts the wake count, as a sampled wake does.
-     - The second power-down of macro_retention ends by reset; the sequencer
-       bench checks the wake count after a reset during sleep.
+     - macro_retention_complement ends its power-down by reset; seq_sim
+       checks the wake count after a reset during sleep.
    * - R9
      - medium
      - rst_n released near a clock edge could free the flops on different
        edges.
      - Reset is asserted asynchronously and released through a two-flop
        synchronizer.
-     - The sequencer bench releases rst_n at eleven offsets from the clock
-       edge and checks when ready rises.
+     - seq_sim releases rst_n at twelve offsets from the clock edge at a
+       20 ns clock and eight at 10 ns, and checks when ready rises.
    * - R10
      - medium
      - The first read stage was about 1.7 ns at ss, not 0.8 ns.
      - Registered one-hot lines and one clock buffer.
-     - macro_read at every corner. The timing table of the datasheet comes
-       with the model.
+     - macro_read at every corner prints the step 2 margin (``wl_margin``,
+       the project's own row, above zero) on the routed sequencer. The
+       timing table is in the datasheet.
    * - R11
      - medium
      - The sequencer and clock take about 2.5 pJ a cycle, not 1 pJ.
@@ -121,24 +129,26 @@ Cases of the second review
      - Routing delays of the shipped sequencer are never checked against the
        order of its outputs, so a late one-hot line can pulse the last row's
        wordline at the start of a write.
-     - Not built yet. The macro benches will take the sequencer's netlist
-       from the routed layout with its wire parasitics, and check the step 2
-       and step 5 margins on it at every corner.
-     - Pending as ``seq_flow`` and ``fault_routed_order``.
+     - The macro benches take the sequencer's netlist from the routed layout
+       of the kit's OpenROAD flow, with each net's extracted capacitance.
+     - macro_read prints the step 2 and step 5 margins (``wl_margin`` and
+       ``pre_margin``, the project's own rows, above zero) at every corner.
    * - 2
      - No bench writes a cell that has mismatch, so a cell whose access device
        is 3 sigma weak could be unwritable while every row passes.
      - A write-margin row of the project's own (``write_margin``, at least
        100 mV over 30 samples at every corner), and macro_rw starts every cell
        at the complement of the bit written to it.
-     - cell_write; macro_rw. Drawing mismatch in macro_rw is pending as
-       ``macro_rw_mismatch``.
+     - cell_write; macro_rw. macro_retention, which draws the mismatch of
+       every cell, writes word 1 over its complement after each wake and
+       checks every cell's nodes, at every corner with two samples. macro_rw
+       itself draws no mismatch.
    * - 3
      - Two stored values cannot tell a 16-word memory from one with 2 or 4
        words.
-     - macro_rw stores eight words and their complements, reads each word
-       after writing it, then reads all 16 in reverse, so every address is
-       also read after its complement.
+     - macro_rw stores eight words and their complements and reads each
+       word straight after writing it. After the last read it checks the
+       nodes of every cell, so a write that reached another row shows.
      - macro_rw.
    * - 4
      - The extracted-column rows are measured on the schematic column.
@@ -151,15 +161,15 @@ Cases of the second review
      - A write at a slow clock can change dout, because the sense amplifier
        is left floating while se stays low.
      - sa_pre_n stays low through a write and rises only for a read.
-     - The sequencer bench checks sa_pre_n in the high phase of every write.
+     - seq_sim checks sa_pre_n in the high phase of every write.
    * - 6
      - Stopping the clock after a write that arrives with sleep can leave the
        macro awake.
      - The clock may stop only after ready has fallen in response to sleep,
        as the sequencer source and the README state. Asleep also forces the
        precharge on with the clock stopped at either level.
-     - The sequencer bench asserts sleep and cs at the same edge, stops the
-       clock after ready falls, and checks sleep_q, in both clock levels.
+     - seq_sim asserts sleep and cs at the same edge, stops the clock after
+       ready falls, and checks sleep_q, in both clock levels.
 
 Cases of the third review
 -------------------------
@@ -217,6 +227,147 @@ Cases of the third review
        against a split at se of at least 436 mV in the same samples. The later
        part is coupled back from the resolved latch through the set and reset
        tracks, after the decision.
+
+Findings of the model and sequencer review
+------------------------------------------
+
+The real-number model, its bench, the sequencer's reset change, seq_sim and
+the flow were reviewed by reading, with Icarus runs of the model and of the
+timed sequencer netlist where a finding needed one. The first two rows were
+found by seq_sim itself. No whole-macro simulation was part of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - Q1
+     - high
+     - rst_n asserted 0.35 of the period after the edge of a write: the
+       predecode flops reset 0.31 ns before wl_en and wen fall, so word 0 is
+       selected while wen is high.
+     - The predecode flops take a copy of the reset delayed by the cells of
+       the late chain, so the strobes fall first.
+     - seq_sim, reset during a write at 10 and 20 ns clocks.
+   * - Q2
+     - medium
+     - rst_n asserted during a read: sa_pre_n falls with rd_go while se is
+       still high.
+     - The sense gate takes its own flop, sense_active, cleared by the
+       delayed reset.
+     - seq_sim, reset during a read; ``sa_pre_to_se_ns`` printed.
+   * - Q3
+     - high
+     - The model bench runs the sequencer with zero-delay gates, so rd_go
+       pulsed for 1 ps at every edge after a read, the model's se fired on
+       it and dout went unknown after a read followed by an idle or a write.
+       macro_read's back-to-back reads never showed it.
+     - The model's wordline and se delays are inertial, so pulses shorter
+       than the delay are dropped, as in the real driver and chain.
+     - ``tests/test_model.py`` drives a 1 ps strobe pulse into the array
+       model, which must keep dout.
+   * - Q4
+     - medium
+     - seq_sim ran the array model with delays counted from the clock pin,
+       on strobes that the timed netlist already delays, so se fired 1.25 ns
+       after rd_go instead of 0.47 ns. A delay cell planted ahead of the
+       sa_pre_n driver passed with a printed margin of 0.55 ns, where the
+       real se would fire 0.24 ns before the latch is released.
+     - seq_sim gives the array only its own delays, wl_en to the wordline
+       at 90 % (0.27 ns) and rd_go to se (0.47 ns), as macro_read and the
+       model bench measure them at tt.
+     - seq_sim prints ``sa_pre_to_se_ns`` (0.30 ns at tt after the fix). The
+       planted case was not kept as a fault.
+   * - Q5
+     - medium
+     - seq_sim simulated the project's own synthesis with estimated loads,
+       while the macro benches and the flow's timing use the flow's own
+       synthesis, whose logic cells differ, so reset during an access was
+       never simulated on the netlist that ships.
+     - seq_sim runs the routed netlist, with OpenSTA delays from the flow's
+       extracted wires at tt, and the pre_after_wl fault rebuilds it through
+       the flow.
+     - seq_sim; the planted fault ``pre_after_wl`` (8827 failures on the
+       patched, routed netlist).
+   * - Q6
+     - low
+     - rst_n falling within about 1 ns of a read edge lets sa_pre_n rise for
+       0.2 to 1.5 ns with rd_go and se low, and between 1.05 and 1.5 ns after
+       the edge runt wl_en and wen pulses of 0.2 to 0.7 ns occur. The
+       predecode lines never move under wl_en.
+     - None. The word being written when reset is asserted is undefined,
+       which the datasheet states. A released sense-amplifier precharge with
+       se low changes neither a cell nor dout.
+     - seq_sim asserts reset at 0.35 and 0.6 of the period only.
+   * - Q7
+     - medium
+     - The model reads correct data from a split of 1.5 mV, because it
+       returns an unknown only below the nominal offset (-0.04 mV). The
+       transistor offset sigma is about 6 mV.
+     - None in the model. The mismatch of the sense amplifier is judged on
+       transistors by sa_offset_sigma and the split by bitline_split. The
+       model's offset is the nominal one, which the datasheet states.
+     - ``tests/test_model.py`` reads an unknown with a 2000 mV offset.
+   * - Q8
+     - medium
+     - The model's split, taken from the wordline at half swing, was 1.5 to
+       2.25 times the transistors', so a fault leaving 70 mV on transistors
+       could pass the model's 100 mV row.
+     - The model times the wordline at 90 % of VDD, where the access
+       devices carry their full current: 795 mV against 898 mV at tt and
+       752 mV against 829 mV at ss (model_blocks and macro_read).
+     - model_split on model_blocks at every corner; the planted fault
+       ``se_short`` gives a split of 0 mV at tt and fs.
+   * - Q9
+     - medium
+     - The flow's constraints time only flops, latches and reset recovery,
+       so static timing never checks the access order of the strobes.
+     - None in the flow. The order is measured on transistors with the
+       routed netlist at every corner.
+     - ``wl_margin`` and ``pre_margin`` on macro_read at every corner;
+       seq_sim's order assertions at tt.
+   * - Q10
+     - low
+     - precharge_latch holds by 0.11 ns at the fast corner, because
+       clock_any_gate is an or2_1 driving 17 latch gates.
+     - None yet. A stronger gate (or2_4) would widen it.
+     - logic_hold_slack on seq_flow.
+   * - Q11
+     - low
+     - A reset during sleep with the clock stopped high releases the
+       precharge for as long as the clock stays high. No wordline rises.
+     - None. The datasheet asks for the clock to stop low in sleep.
+     - seq_sim stops the clock high only without reset.
+   * - Q12
+     - low
+     - The model's precharge-overlap flag is set at the end of every write
+       and cleared at the next access, so it cannot fail there, and the
+       model's wordline cut reopens if se falls first.
+     - None. The order is judged by seq_sim's assertions on the strobes.
+     - seq_sim.
+   * - Q13
+     - low
+     - The model's dout delay comes from one edge direction of one bit, and
+       error_pct compares only the worst access.
+     - None. model_agreement holds the worst access at every corner.
+     - model at every corner.
+   * - Q14
+     - low
+     - Each routed net's capacitance is lumped to ground and its resistance
+       dropped.
+     - None. The sequencer's nets are short (the block is about 60 um
+       across).
+     - macro benches on the routed netlist.
+   * - Q15
+     - low
+     - Without rst_n held low at power-up the flops can start an access in
+       the first high phase.
+     - The datasheet asks for rst_n low from power-up.
+     - Datasheet, pins.
 
 Findings of the layout review
 -----------------------------

@@ -9,13 +9,20 @@ and the same sense enable cuts the selected wordline. In sleep the array is fed
 at a reduced level through a diode-connected PMOS clamp beside the sleep switch,
 and the first read after wake is correct within 200 ns.
 
-Every analog block is a hand-written transistor netlist, and the sequencer is
-SystemVerilog synthesised to sky130_fd_sc_hd. The core is drawn: one column of
-sixteen bitcells with its precharge, write driver and sense amplifier, which
-the macro repeats sixteen times. Every macro bench simulates that column as
-Magic extracts it. The row decoder, the sense-enable chain, the header and the
-sequencer are not drawn yet and are simulated on their netlists with estimated
-wire loads.
+Every analog block is a hand-written transistor netlist. The sequencer is
+SystemVerilog on sky130_fd_sc_hd, placed and routed by the kit's OpenROAD flow,
+and every macro bench simulates its routed netlist with the extracted
+capacitance of its wires. The core is drawn: one column of sixteen bitcells
+with its precharge, write driver and sense amplifier, which the macro repeats
+sixteen times, and every macro bench simulates that column as Magic extracts
+it. The row decoder, the sense-enable chain and the header are not drawn and
+are simulated on their netlists with estimated wire loads.
+
+A real-number SystemVerilog model of the macro (`model/sram16x16.sv`) takes
+its delays, the cell's read current, the bitline capacitance and the sense
+amplifier's resolve time from block runs at each corner. The datasheet
+(`doc/datasheet.md`) is the user guide, with the timing diagrams, the
+electrical table and the plots.
 
 ```
   clk rst_n cs we sleep addr[3:0]                             din[15:0]
@@ -38,41 +45,53 @@ wire loads.
 ## Results
 
 The sign-off figures are from the `signoff run` of CI on this release
-(`.ci/run` on a clean clone, which ended SIGNOFF OPEN for sram16x16 and
-SIGNOFF PASS for the column). Each row is judged at the corners that the specification's
-limits name, all five for the transistor rows, and a row with samples is judged
-on each of its fixed-seed mismatch samples at each of those corners. The
-limits are the specification's, and rows marked pending stand in
-`signoff/pending`. "Extracted column" means that the run simulated the drawn
-column as Magic extracts it, sixteen times, with the rest of the macro on its
-netlists. The sign-off tool reports such a row as "met on the schematic",
-because the undrawn blocks are simulated from their netlists. The block rows
-run on the blocks' schematics.
+(`.ci/run` on a clean clone of fbf3209, which ended SIGNOFF PASS for
+sram16x16 and SIGNOFF PASS for the column). Each row is judged at the corners
+that the specification's limits name, all five for the transistor rows, and a
+row with samples is judged on each of its fixed-seed mismatch samples at each
+of those corners. The limits are the specification's. "Extracted column" means
+that the run simulated the drawn column as Magic extracts it, sixteen times,
+with the routed sequencer and the undrawn blocks on their netlists. The
+sign-off tool reports such a row as "met on the schematic", because the
+undrawn blocks are simulated from their netlists. The block rows run on the
+blocks' schematics, and "model" marks a figure of the real-number model.
 
 | row | limit | sign-off figure (worst corner) | other corners | netlist | status |
 |---|---|---|---|---|---|
-| function_tt, bit errors of the whole macro's pattern | 0 | 0 (tt) | | extracted column | met |
-| function, the same at every corner | 0 | 0 (all five corners) | | extracted column | met |
-| read_access, clock pin to dout | at most 5 ns | 2.90 ns (ss) | tt 2.11, ff 1.57, sf 2.77, fs 2.66 | extracted column | met |
-| bitline_split at sense enable | at least 100 mV | 670 mV (sf) | tt 898, ss 770, ff 997, fs 735 | extracted column | met |
+| function_tt, bit errors of the whole macro's pattern | 0 | 0 (tt) |  | extracted column | met |
+| function, the same at every corner | 0 | 0 (all five corners) |  | extracted column | met |
+| read_access, clock pin to dout | at most 5 ns | 3.09 ns (ss) | tt 2.23, ff 1.67, sf 2.92, fs 2.80 | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 679 mV (sf) | tt 892, ss 752, ff 993, fs 810 | extracted column | met |
 | sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.91 mV (ff) | tt 5.78, ss 5.83, sf 5.76, fs 5.69 | schematic | met |
 | read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 259 mV (sf) | tt 320, ss 341, ff 281, fs 360 | schematic | met |
-| retention, bits lost, 2 samples at each corner | 0 | 0 (all five corners) | | extracted column | met |
-| wake_read, wake to the first correct read, 2 samples at each corner | at most 200 ns | 133.0 ns (ss) | tt 132.1, ff 131.6, sf 132.9, fs 132.7 | extracted column | met |
-| retention_current, array supply at ff (stretch) | at most 2 uA | 0.0094 uA (ff) | | extracted column | met |
-| active_power at tt | at most 400 uW | 339 uW (tt) | | extracted column | met |
-| write_margin (the project's own row), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic | met |
-| model_agreement | at most 15 % | no model yet | | | pending |
-| logic_bench, logic_reset | 0 | no bench around the model yet | | | pending |
-| logic_setup_slack, logic_hold_slack, logic_routed | | no flow yet | | | pending |
+| retention, bits lost, pattern woken by sleep, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column | met |
+| wake_read, wake to the first correct read, 2 samples at each corner | at most 200 ns | 103.36 ns (ss) | tt 102.35, ff 101.72, sf 103.00, fs 102.89 | extracted column | met |
+| retention_current, array supply at ff (stretch) | at most 2 uA | 0.0094 uA (ff) |  | extracted column | met |
+| active_power at tt, 50 MHz | at most 400 uW | 349 uW (tt) |  | extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 2.54 % (sf) | tt 0.42, ss 1.37, ff 1.07, fs 1.09 | model and extracted column | met |
+| logic_bench, seq_sim failures | 0 | 0 (Icarus) |  | routed sequencer and model | met |
+| logic_reset, outputs unknown after reset | 0 | 0 (Icarus) |  | routed sequencer and model | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.337 ns (slow and fast) |  | routed sequencer | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.093 ns (slow and fast) |  | routed sequencer | met |
+| logic_routed, routing violations | 0 | 0 (slow and fast) |  | routed sequencer | met |
+| retention_complement (own), bits lost, complement woken by reset, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column | met |
+| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 133.28 ns (ss) | tt 132.27, ff 131.65, sf 132.96, fs 132.80 | extracted column | met |
+| write_margin (own), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic | met |
+| model_split (own), the model's split at se | at least 100 mV | 380 mV (sf) | tt 597, ss 603, ff 445, fs 787 | model | met |
+| wl_margin (own), access step 2 | above 0 ns | 0.411 ns (ff) | tt 0.514, ss 0.460, sf 0.690, fs 0.646 | extracted column, routed sequencer | met |
+| pre_margin (own), access step 5 | above 0 ns | 0.281 ns (ff) | tt 0.482, ss 0.336, sf 0.762, fs 0.595 | extracted column, routed sequencer | met |
 
 The retention runs start each 10 us power-down from the settled sleep state of
-the same mismatch draw. The settled array supply is 1.17 to 1.20 V at tt, 0.92 to 0.95 V at ss, 1.38 to
-1.41 V at ff, 0.88 to 0.91 V at sf and 1.08 to 1.11 V at fs, and it
-does not move during the power-down. iret_ua is the current that flows into
+the same mismatch draw. The settled array supply is 1.19 to 1.20 V at tt, 0.94 to 0.95 V at ss, 1.40 to 1.40 V at ff, 0.90 to 0.90 V at sf, 1.10 to 1.10 V at fs, and it does not move during the power-down. iret_ua is the current that flows into
 vdd_array in sleep, the header's own current, and isleep_ua beside it is the
-whole macro's sleep current (5.8 uA at ff, most of it the leakage of the
+whole macro's sleep current (5.9 uA at ff, most of it the leakage of the
 periphery and the sequencer on vdd).
+
+The planted faults are each caught by the sign-off run: `access_wide` (the
+cell's access device wider than its pull-down) fails read_snm, `se_short`
+(the sense-enable chain two stages short) fails model_split, `pre_after_wl`
+(pre_n released after wl_en) fails logic_bench, and `missing_via` (a via
+missing in the drawn column) fails the column's LVS.
 
 ## Drawn column
 
@@ -109,37 +128,34 @@ judged on the same extracted column by bitline_split on macro_read.
 The crossings of the specification's ranges (ss at 85 C, ff at 0 C and 1.98 V,
 ff at 85 C and 1.62 V, and the passives against the transistors) are outside
 CI. `make crossings` runs each block's shortest bench there, and
-`doc/crossings.md` holds the figures. Every block works and meets its rows at
-every crossing.
+`doc/crossings.md` holds the figures. In the runs of the previous release
+every block worked and met its rows at every crossing. They were not run again
+for this release, whose sequencer is routed and whose retention and function
+benches changed, so the crossings are not characterised for it.
 
 ## Waveforms
 
-![read at sf](doc/read_sf.png)
+![read at ss](doc/read_ss.png)
 
-A read of word 0 after word 15 in macro_read at sf, the corner of the least
-split, extracted column (the `signoff run` of CI). se fires about 1.7 ns after
-the clock pin and cuts the wordline, and dout follows about 1 ns later. The low
-bitline keeps falling for about 0.5 ns after the cut, so the split is far
-larger than the sense amplifier needs (see the failures list), and the high
-bitline dips by about 0.3 V as the amplifier's tail pulls the input pair's
-sources down, then recovers through the keeper.
+A read of word 0 after word 15 in macro_read at ss, the corner of the longest
+access, extracted column (the `signoff run` of CI on fbf3209). se fires
+about 1.8 ns after the clock pin and cuts the wordline, and dout follows about
+1.1 ns later. The low bitline keeps falling for about 0.5 ns after the cut, so
+the split is far larger than the sense amplifier needs (see the failures
+list), and the high bitline dips as the amplifier's tail pulls the input
+pair's sources down, then recovers through the keeper.
 
-![wake at tt](doc/wake_tt.png)
-
-The array supply through both wakes of macro_retention at tt, extracted
-column, nominal devices (`signoff sim signoff/sram16x16.toml macro_retention
---corner tt --samples 0`). It sits at 1.19 V through the power-down and
-returns to VDD within a few nanoseconds of the switch turning on. The wake by
-reset turns the switch on when rst_n is asserted, 20 ns before its release.
-The small dips after 145 ns are the sixteen reads. The plots are written by
-`doc/plots.py` from a run folder.
+The datasheet (`doc/datasheet.md`) holds the other plots: access time against
+corner for the transistors and the model, the read butterfly at 1.62 V, the
+sense amplifier's offset samples and the array supply through both wakes.
+`doc/plots.py` writes them all from the output folder of a sign-off run.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | clk | in | a rising edge starts the access that cs and we request |
-| rst_n | in | reset, asserted asynchronously and released through a two-flop synchronizer; ready stays low for the wake count after release |
+| rst_n | in | reset, asserted asynchronously and released through a two-flop synchronizer; ready stays low for the wake count after release; hold it low from power-up |
 | cs | in | access request, sampled at the rising edge, ignored while ready is low |
 | we | in | 1 writes din, 0 reads |
 | addr[3:0] | in | word address |
@@ -170,7 +186,11 @@ edge that presents sleep, when that edge also presents an access, leaves the
 macro awake, because sleep is taken at the next edge that requests no access.
 Sampling sleep low at a rising edge turns the switch on at once, and ready
 rises four edges later. A reset during sleep also wakes the macro, and ready
-rises six edges after rst_n is released.
+rises six edges after rst_n is released. A reset asserted during an access
+ends it: wl_en, wen and rd_go fall first, and the predecode lines and the
+sense-amplifier release follow through a delayed copy of the reset. The word
+being written at that moment is undefined, and every other word keeps its
+data.
 
 ## Sign-off
 
@@ -181,6 +201,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which CI prints.
 
 The tools are ngspice, Magic, Netgen, Yosys with its built-in read_slang,
+OpenROAD with the OpenROAD flow scripts (found through `$FLOW_HOME`), KLayout,
 Icarus Verilog and OpenSTA (`sta`), with Python 3 and the packages in
 `requirements.txt` (klayout among them). The PDK is found through
 `$PDK_ROOT`.
@@ -189,51 +210,59 @@ Run the whole macro's write and read pattern at the typical corner:
 
     make all && signoff sim signoff/sram16x16.toml macro_rw --corner tt
 
-Run the tests (measurement scripts and the gate-level sequencer bench):
+Run the tests (measurement scripts, the model, the flow's writers and the
+sequencer bench on the routed netlist):
 
     make test
 
-`make all` synthesises the sequencer and writes its SPICE netlist into
-`build/rtl/`, regenerates the column and macro netlists and the macro benches
-from their scripts (`macro/gen_netlists.py`, `benches/gen_benches.py`) and
-draws the column into `build/layout/`. `.ci/run` installs what it needs,
-builds everything, runs the tests and then `signoff run` on every
-configuration. Two CI runs of this release on clean clones took 73 min
-(4,384 s) and 97 min (5,794 s) of wall time on 8 cores, with the same
-figures, against the specification's aim of 30 min and the 45 min set for
-this release. Six runs go at once, because each macro run
-holds about 3 GB.
+`make all` takes the sequencer through the kit's OpenROAD flow
+(`flow/seq_flow.py build`, slow and fast corners, into `build/flow/orfs/`) and
+writes its routed netlist with the wire capacitance of each net as SPICE
+(`build/flow/sram_sequencer.spice`), regenerates the column and macro netlists
+and the macro benches from their scripts (`macro/gen_netlists.py`,
+`benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
+installs what it needs, builds everything, runs the tests and then
+`signoff run` on every configuration. The CI run on fbf3209 took 88 min (5,264 s) of wall time on 8 cores, against the 50 min set for this release and the specification's aim of 30 min, so the aim is missed (see the failures list). Six runs go at once, because
+each macro run holds about 3 GB.
 
 ## Benches
 
-The CPU times are of one run at tt, nominal devices, measured with
-`/usr/bin/time` around `signoff sim ... --corner tt -j 1` while the
-crossings ran on the other cores (user plus system time, Magic's extraction
-of the column included).
+The CPU times are user plus system time of one run. "Alone" is a run of
+`signoff sim ... -j 1` at the named corner with `/usr/bin/time`, while at most
+three other simulations shared the machine. "In CI" is the CPU time of that
+bench's tt run in the CI run on fbf3209, sampled from the process table every
+10 s while six runs went at once, which makes each run about 1.5 to 1.7 times
+slower than alone.
 
-| bench | circuit and stimulus | figures | CPU time at tt |
+| bench | circuit and stimulus | figures | CPU time |
 |---|---|---|---|
-| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read back, then all 16 read in reverse, 10 ns clock | errors | 24 min 7 s |
-| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv | 5 min 9 s |
-| macro_retention | whole macro asleep from time 0, two 10 us power-downs from the settled sleep state (pattern woken by sleep, complement woken by reset), wake edges at 20 ns, then every word read at 10 ns | errors, wake_ns, iret_ua, isleep_ua, vdda at the start and end of each power-down | 18 min 33 s a sample |
-| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 11 min 20 s |
-| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 2 min 3 s for 30 samples |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 15 s for 30 samples |
-| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 16 s for 30 samples |
-| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 19 s |
-| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 14 s |
+| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock | errors | alone 17 min 43 s at tt (before the sequencer was routed); in CI 24 min 27 s |
+| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, wl_margin_ns, pre_margin_ns | alone 6 min 23 s at ss, 5 min 20 s at ff; in CI 7 min 2 s |
+| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 20 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, iret_ua, isleep_ua, vdda at the start and end of the power-down | in CI 9 min 1 s a sample; alone 9 min 19 s at tt with both power-downs in one deck, before the complement became a bench of its own |
+| macro_retention_complement | the same with the complement stored, woken by reset | errors, wake_ns, iret_ua, isleep_ua, vdda | in CI 8 min 49 s a sample |
+| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | in CI 10 min 52 s |
+| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct | alone 7 min 14 s at sf (45 s of block decks, 0.1 s of Icarus, the rest the transistor run) |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | alone 55 s at tt |
+| seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | about 2 s |
+| seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` (81 s of user time on 2 threads) | setup_slack_ns, hold_slack_ns, route_violations | about 2 s |
+| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | alone 2 min 3 s for 30 samples at tt (previous release, bench unchanged) |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | alone 15 s for 30 samples (previous release, bench unchanged) |
+| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | alone 16 s for 30 samples (previous release, bench unchanged) |
+| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | alone 19 s (previous release, bench unchanged) |
+| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | alone 14 s (previous release, bench unchanged) |
 
 Most of a macro run is its clock cycles and its initial solution. On
 macro_read at tt (`rusage everything`), the models expand in 17 s, the initial
-solution takes 45 iterations and about 188 s with the 529 nodes that `.ic` sets
-(every cell's two nodes and the sequencer's flops), and the 55 ns transient
-takes 150 s at 703 time points. A cell left unset can start at its metastable
-point, so the read and function benches set every cell. macro_retention's
-10 us power-downs take 43 time points each, and its cost is the operating
-point with 528 nodes hinted and the wake and the sixteen reads after each
-power-down (about 1,900 time points, 513 s of transient for the first). The
-aims for run cost were macro_read 2 min, macro_rw 8 min, macro_retention 4 min
-a sample and macro_power 4 min, and all four are missed.
+solution takes 46 iterations and about 160 s with the 529 nodes that `.ic` or
+`.nodeset` sets (every cell's two nodes and the sequencer's flops), and the
+55 ns transient takes 140 s at 761 time points. A cell left unset can start at
+its metastable point, so the read and function benches set every cell;
+setting one node of each cell made the initial solution take 202 iterations
+and saved nothing. macro_retention's 10 us power-down takes 43 time points,
+and its cost is the operating point and the wake, the read, the write and the
+cell check that follow. The aims for run cost were macro_read 2 min,
+macro_rw 8 min, macro_retention 4 min a sample and macro_power 4 min, and all
+four are missed.
 
 ## Files
 
@@ -242,10 +271,13 @@ a sample and macro_power 4 min, and all four are missed.
 | cells/ | hand-written transistor netlists of the leaf blocks |
 | macro/ | column and macro netlists, written by `gen_netlists.py`, with estimated wire loads for what is not drawn |
 | layout/ | klayout.db scripts of the bitcell, precharge, write driver, sense amplifier and the column |
-| rtl/ | sequencer source, synthesis script and the netlist writer |
+| rtl/ | sequencer source, and the quick synthesis script that the tests use for patched copies |
+| flow/ | the OpenROAD flow's configuration, constraints and hooks, the flow script with its timing bench, and the routed netlist's SPICE writer |
+| model/ | the real-number SystemVerilog model and the model bench's scripts |
+| seq/ | seq_sim, the sequencer's self-checking Icarus testbench and its runner |
 | benches/ | ngspice testbenches; the macro benches are written by `gen_benches.py` |
 | measure/ | measurement scripts run after the benches |
-| tests/ | tests of the measurement scripts and the sequencer bench, with their cases and the planted faults |
+| tests/ | tests of the measurement scripts, the model, the flow's writers and the sequencer bench, with their cases and the planted faults |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | crossings/ | the crossing corners and the configurations that `make crossings` runs |
-| doc/ | column floorplan, crossings, design review table, the list of design failures and the plots with their scripts |
+| doc/ | datasheet, column floorplan, crossings, design review table, the list of design failures and the plots with their script |

@@ -20,7 +20,10 @@ figures as the sign-off corners ss and ff wherever the benches hold only
 transistors and extracted wire.
 
 Every block works at every crossing and meets every row that its bench
-carries, so no crossing was added to the sign-off configuration.
+carries, so no crossing was added to the sign-off configuration. These runs
+were made on the release before the sequencer was routed and before
+macro_retention and macro_rw gained their cell checks, and they were not made
+again since.
 
 ## Column (extracted)
 

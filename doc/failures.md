@@ -162,3 +162,141 @@ on the extracted column stopped before its operating point. The bench now
 names the extracted net. A run on the schematic column stops with the same
 error rather than starting from an unset dout, and the measurement refuses a
 first read after wake whose dout bits make no edge.
+
+## Reset during a write moved the predecoded lines under wl_en
+
+The predecode flops took reset_n as an asynchronous set or reset at the same
+moment as the access flops. seq_sim, with rst_n asserted 0.35 of the period
+after the edge of a write at 10 and 20 ns clocks, saw pd_a and pd_b reach
+0001 0001 about 0.31 ns before wl_en and wen fell through their and2_1 and
+buf_12, so word 0 was selected while wen was still high and could take din_q.
+The predecode flops now take a copy of reset_n delayed by the cells of the
+late chain (two dlygate4sd3_1, a clkdlybuf4s25_1 and a buf_4). At tt wl_en
+and wen fall first and the lines move about 1.17 ns later, when the decoder's
+NAND3 is already held off. Reset still needs no clock edge.
+
+## Reset during a read released the sense-amplifier precharge with se high
+
+sa_pre_n was gated by read_active, which reset clears at once, so sa_pre_n
+fell together with rd_go while se, which follows rd_go through se_delay, was
+still high. The sense gate now takes its own flop (sense_active), loaded like
+read_active but cleared by the delayed reset. At tt in seq_sim sa_pre_n falls
+0.28 ns after se, against 0.24 ns in a normal read, where clk_d2 orders the
+same two edges.
+
+## Flop lookup on a wrapped netlist line
+
+gen_benches sets each sequencer flop's slave latch by its instance line.
+The sequencer's SPICE writer wraps lines at 100 characters, so a longer reset
+net name wrapped the predecode flops' lines and stopped the bench generation.
+The lookup now joins continuation lines and follows the kit buffers that the
+flow adds behind a flop (ready).
+
+## Clock tree built against the delay chain
+
+The flow's clock tree synthesis took the input of the hand-placed delay chain
+for a clock sink and put 30 delay buffers (2.2 ns) ahead of every flop, so the
+predecode lines would have settled after clk_d. The clock tree hook now skips
+the nets of the hand-placed cells, and the clkbuf_16 drives every clock pin as
+the RTL intends. The flow's dont_touch also kept global_connect from the
+supply pins of those cells, so the floorplan hook connects them first.
+
+## Hold repair and the latch arcs in the flow
+
+Hold repair stopped (RSZ-3009) where the only load of a driver was a kept
+cell, so the latches are left free and seq_flow checks that no hand-placed
+cell was changed. Through clock_any_gate's B pin (clk_d2) the latches' hold
+check closed them 4 ns late, and a generated clock on that gate mixed the slow
+and fast latencies in the flow's two-corner timing run. The SDC disables the B
+to X arc, which only opens the latches. precharge_latch then holds by 0.11 ns
+at the fast corner, because clock_any_gate is an or2_1 driving 17 latch gates
+with a 0.33 ns slew. The row holds, and the thin margin is listed in the
+design review.
+
+## Model's resolve time from a lumped bench
+
+The first sense-amplifier resolve deck of the model bench used the schematic
+amplifier with lumped bitline capacitors and gave 0.46 ns from se to dout at
+tt, where the macro on the extracted column takes about 0.72 ns, because the
+drawn amplifier carries wiring capacitance on its latch nodes. The deck now
+splits the bitlines of the extracted column itself, with se from se_delay and
+the load of the other columns (0.74 ns at a 400 mV split).
+
+## Planted se_short fault that failed nothing
+
+The se_short fault was first written as the second slow stage of se_delay and
+its restoring inverter removed. The model's split stayed at 555 to 894 mV at
+the five corners, far above the 100 mV row, because the remaining slow stage
+still tracks the cell. The fault now removes both slow stages, which leaves
+the chain two stages short with no tracking. The row-path deck then could not
+time the wordline at tt and sf, because se cut it before half swing, and the
+model bench stopped with an error instead of a figure. The deck now times the
+clock-to-wordline delay on a write, which se never cuts, and at 90 % of VDD.
+Under the fault se comes before that point, so the model's wordline never
+rises, its split is 0 mV and its reads are unknown (model_blocks at tt and
+fs).
+
+## Model's split against the transistors'
+
+The model's split is linear in time (cell current over bitline capacitance
+from the wordline to se). Timed from the wordline's half-swing point it read
+1429 mV at tt where macro_read measures 898 mV, because the access devices
+carry their full current only once the wordline is nearly up. A fault that
+left 70 mV on the transistors could then have passed the model's 100 mV row.
+The model now times the wordline at 90 % of VDD, which gave 795 mV against
+898 mV at tt and 752 mV against 829 mV at ss, and 380 mV against 679 mV at
+sf, so the model's split is now the smaller one.
+
+## Reflowed sequencer moved the wordline against se
+
+Adding a clkbuf_1 to the early chain, for the step 2 margin at ss, changed
+the flow's placement and routing. In the model bench's row-path deck at tt
+the clock-to-wordline delay grew by 0.10 ns and the clock-to-rd_go delay by
+0.05 ns, so the model's split fell from 795 mV to 597 mV at tt. Nothing was
+changed for it, because the split stays far above the 100 mV row, but the
+wordline-to-se gap depends on the sequencer's routing as well as on se_delay.
+
+## Run cost of the retention and function benches
+
+macro_retention read all sixteen words after each wake, which made about
+half of its 18.5 min a run at tt, and macro_rw read all sixteen words a second
+time in reverse. macro_retention now reads the first word after each wake,
+writes word 1 over its complement and checks the nodes of every cell with a
+measure at the end of the run, and macro_rw checks every cell after its sixteen
+write and read pairs in place of the second read pass. A cell that loses its
+bit, or that a write to another row reaches, shows in the node check. At tt a
+nominal run of macro_retention took 559 s and one of macro_rw 1,063 s, against
+1,113 s and 1,447 s before. Setting only one node of each cell, to shorten the
+initial solution, made it take 202 iterations instead of 46 and saved nothing.
+
+## Retention operating point at ss under mismatch
+
+In the CI run on be484e3 both mismatch samples of macro_retention at ss
+stopped with an undecided cell (row 0, bit 0 at 0.33 V on both nodes, vdda at
+0.83 V instead of about 0.94 V). With the cells only hinted, direct Newton
+iteration failed on those draws and the operating point went into dynamic
+gmin stepping, whose large conductances to ground released the hints, so
+many cells settled at their metastable point and pulled vdda down. The same
+deck converged directly at ss with nominal devices (vdda 0.941 V). Allowing
+500 iterations did not converge within 15 min of CPU. Holding each cell's low
+node at ground by `.ic`, with the high node hinted, decided every cell even
+through gmin stepping (vdda 0.941 V and 0.945 V for the two samples). A held
+node must be the low node of the stored state, and that node differs between
+the pattern and its complement, so the complement is now a bench of its own,
+macro_retention_complement, with the project's own rows on its lost bits and
+its wake time.
+
+## CI wall time
+
+The CI run on be484e3 took 87 min (5,221 s) and the one on fbf3209 88
+min (5,264 s), against the 50 min set for this release and the
+specification's aim of 30 min. About 50 whole-macro runs of 5 to 25 min of
+CPU each make most of it. Six go at once, because each holds 3 GB of the
+machine's 23 GiB, and with six at once each runs about 1.5 to 1.7 times slower
+than alone, so the eight cores give about 3.5 times the speed of one run. The
+cuts made here (one read and a node check after each wake, a node check in
+place of macro_rw's second read pass, the se_short fault aimed at the model's
+block runs) were not enough. What is left is the initial solution with about
+530 set nodes in every macro run (about 160 s), the 10 ns cycles of
+macro_rw's sixteen write and read pairs, and the retention benches' gmin
+stepping at ss.
