@@ -271,7 +271,7 @@ initial solution, made it take 202 iterations instead of 46 and saved nothing.
 
 ## Retention operating point at ss under mismatch
 
-In the CI run on be484e3 both mismatch samples of macro_retention at ss
+In an earlier CI run of this release both mismatch samples of macro_retention at ss
 stopped with an undecided cell (row 0, bit 0 at 0.33 V on both nodes, vdda at
 0.83 V instead of about 0.94 V). With the cells only hinted, direct Newton
 iteration failed on those draws and the operating point went into dynamic
@@ -288,15 +288,44 @@ its wake time.
 
 ## CI wall time
 
-The CI run on be484e3 took 87 min (5,221 s) and the one on fbf3209 88
-min (5,264 s), against the 50 min set for this release and the
+Two CI runs of this release before the solver change took 87 min (5,221 s)
+and 88 min (5,264 s), against the 50 min set for this release and the
 specification's aim of 30 min. About 50 whole-macro runs of 5 to 25 min of
-CPU each make most of it. Six go at once, because each holds 3 GB of the
+CPU each made most of it. Six go at once, because each holds 3 GB of the
 machine's 23 GiB, and with six at once each runs about 1.5 to 1.7 times slower
-than alone, so the eight cores give about 3.5 times the speed of one run. The
-cuts made here (one read and a node check after each wake, a node check in
-place of macro_rw's second read pass, the se_short fault aimed at the model's
-block runs) were not enough. What is left is the initial solution with about
-530 set nodes in every macro run (about 160 s), the 10 ns cycles of
-macro_rw's sixteen write and read pairs, and the retention benches' gmin
-stepping at ss.
+than alone. The cuts made first (one read and a node check after each wake, a
+node check in place of macro_rw's second read pass, the se_short fault aimed
+at the model's block runs) were not enough.
+
+Cause: `rusage everything` on macro_read at tt, alone, showed 356 s of CPU:
+166 s in the initial solution (49 Newton iterations) and 178 s in the
+transient (3,852 iterations at 827 time points), on a matrix of 23,984
+equations. The kit's transistors carry internal drain, source and body nodes,
+which is why the matrix is that large. In the initial solution nearly all the
+time went into the matrix load, where the row of every node that `.ic` sets
+(and of every `.nodeset` node in the first phase) is cleared by a search over
+every node of the circuit in each iteration; in the transient 45 percent of
+the time went into factoring and solving the matrix with the default sparse
+solver.
+
+Fix: the configuration's `[spice]` options select the KLU solver for every
+run. Measured alone, with `rusage everything` and `/usr/bin/time`:
+
+| run | default solver | KLU | figures |
+|---|---|---|---|
+| macro_read, tt | 356 s | 141 s | access_ns 2.2314, split_mv 891.97, wl_margin_ns 0.5142, pre_margin_ns 0.4825 with both |
+| macro_rw, tt | 1,156 s | 507 s | errors 0 with both |
+| macro_power, tt | 550 s | 272 s | power_uw 349.32 with both |
+| macro_retention, ss, nominal devices | 436 s | 250 s | vdda 0.94058 V against 0.94056 V, iret_ua 0.00072301 against 0.00072348, every cell kept |
+| macro_retention_complement, ss, nominal devices | not run | 302 s | every cell kept |
+| model_blocks, tt | not timed | not timed | split_mv 596.55, offset_mv -0.0386 with both |
+
+With KLU the initial solution of macro_retention at ss went through dynamic
+gmin stepping (193 iterations), where the default solver converged directly
+(58 iterations); the held low node of each cell keeps the stored states
+through it. Dropping the high nodes' hints made that initial solution
+cheaper at ss (157 s against 237 s of analysis) but dearer at tt, where it then
+needed gmin stepping too (147 s against 126 s), so the hints stay.
+BSIM4 bypass (`bypass=1`) saved another 10 percent on macro_read but moved
+split_mv by 0.2 mV and pre_margin_ns by 2 ps, so it is not used. The CI wall
+time with KLU is in the README.
