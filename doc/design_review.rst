@@ -42,10 +42,13 @@ Findings of the first review
      - high
      - The whole-macro benches needed more CPU time than CI has.
      - Patterns set by initial condition, sleep from its settled state with
-       large steps, explicit maximum steps, a short macro_read.
-     - Each bench's CPU time at tt is in the README, and the CI wall time is
-       given with each CI run. Most of a macro run is its clock cycles and the
-       initial solution with its set nodes (see the failures list).
+       large steps, explicit maximum steps, a short macro_read, and the KLU
+       solver for every run of the macro's configuration.
+     - Each bench's CPU time is in the README. The CI run on 0a65086 took
+       31.4 min on 8 cores, against the aim of 30 min; with the default
+       solver it had taken 88 min (see the failures list, "CI wall time").
+       CI was not run on 2 cores; the sampled CPU time of that run (about
+       143 min) puts it above 70 min there.
    * - R4
      - medium
      - At tt, ss and sf vdda never reached the clamp level in 10 us, so

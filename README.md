@@ -45,7 +45,7 @@ electrical table and the plots.
 ## Results
 
 The sign-off figures are from the `signoff run` of CI on this release
-(`.ci/run` on a clean clone of fbf3209, which ended SIGNOFF PASS for
+(`.ci/run` on a clean clone of 0a65086, which ended SIGNOFF PASS for
 sram16x16 and SIGNOFF PASS for the column). Each row is judged at the corners
 that the specification's limits name, all five for the transistor rows, and a
 row with samples is judged on each of its fixed-seed mismatch samples at each
@@ -77,7 +77,7 @@ blocks' schematics, and "model" marks a figure of the real-number model.
 | retention_complement (own), bits lost, complement woken by reset, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column | met |
 | wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 133.28 ns (ss) | tt 132.27, ff 131.65, sf 132.96, fs 132.80 | extracted column | met |
 | write_margin (own), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic | met |
-| model_split (own), the model's split at se | at least 100 mV | 380 mV (sf) | tt 597, ss 603, ff 445, fs 787 | model | met |
+| model_split (own), the model's split at se | at least 100 mV | 379 mV (sf) | tt 597, ss 603, ff 450, fs 792 | model | met |
 | wl_margin (own), access step 2 | above 0 ns | 0.411 ns (ff) | tt 0.514, ss 0.460, sf 0.690, fs 0.646 | extracted column, routed sequencer | met |
 | pre_margin (own), access step 5 | above 0 ns | 0.281 ns (ff) | tt 0.482, ss 0.336, sf 0.762, fs 0.595 | extracted column, routed sequencer | met |
 
@@ -138,7 +138,7 @@ benches changed, so the crossings are not characterised for it.
 ![read at ss](doc/read_ss.png)
 
 A read of word 0 after word 15 in macro_read at ss, the corner of the longest
-access, extracted column (the `signoff run` of CI on fbf3209). se fires
+access, extracted column (the `signoff run` of CI on 0a65086). se fires
 about 1.8 ns after the clock pin and cuts the wordline, and dout follows about
 1.1 ns later. The low bitline keeps falling for about 0.5 ns after the cut, so
 the split is far larger than the sense amplifier needs (see the failures
@@ -222,47 +222,60 @@ writes its routed netlist with the wire capacitance of each net as SPICE
 and the macro benches from their scripts (`macro/gen_netlists.py`,
 `benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
 installs what it needs, builds everything, runs the tests and then
-`signoff run` on every configuration. The CI run on fbf3209 took 88 min (5,264 s) of wall time on 8 cores, against the 50 min set for this release and the specification's aim of 30 min, so the aim is missed (see the failures list). Six runs go at once, because
-each macro run holds about 3 GB.
+`signoff run` on every configuration. The CI run on 0a65086 (a clean clone,
+empty HOME) took 31.4 min (1,886 s) of wall time on 8 cores: about 3 min to
+install, build and run the tests, under 1 min for the column's configuration,
+27 min for the macro's rows and 2.4 min for its planted faults. That is within
+the 50 min set for this release and 1.4 min over the specification's aim of
+30 min. Six runs go at once, because each macro run holds about 3 GB. The
+simulator processes sampled in that run used about 143 min of CPU, not
+counting the runs shorter than the 10 s sampling step, so on 2 cores the run
+could not take much less than 75 min; it was not run on 2 cores.
 
 ## Benches
 
-The CPU times are user plus system time of one run. "Alone" is a run of
-`signoff sim ... -j 1` at the named corner with `/usr/bin/time`, while at most
-three other simulations shared the machine. "In CI" is the CPU time of that
-bench's tt run in the CI run on fbf3209, sampled from the process table every
-10 s while six runs went at once, which makes each run about 1.5 to 1.7 times
-slower than alone.
+The CPU times are user plus system time of one run, with the KLU solver that
+the macro's configuration selects (the column's configuration keeps the
+default solver).
+"Alone" is a run of `signoff sim ... -j 1` at the named corner with
+`/usr/bin/time`, while at most six other simulations shared the machine. "In
+CI" is the CPU time of that bench's runs in the CI run on 0a65086, sampled
+from the process table every 10 s while six runs went at once, so each is up
+to 10 s short. The budgets are the architecture's CPU time a run.
 
-| bench | circuit and stimulus | figures | CPU time |
-|---|---|---|---|
-| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock | errors | alone 17 min 43 s at tt (before the sequencer was routed); in CI 24 min 27 s |
-| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, wl_margin_ns, pre_margin_ns | alone 6 min 23 s at ss, 5 min 20 s at ff; in CI 7 min 2 s |
-| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 20 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, iret_ua, isleep_ua, vdda at the start and end of the power-down | in CI 9 min 1 s a sample; alone 9 min 19 s at tt with both power-downs in one deck, before the complement became a bench of its own |
-| macro_retention_complement | the same with the complement stored, woken by reset | errors, wake_ns, iret_ua, isleep_ua, vdda | in CI 8 min 49 s a sample |
-| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | in CI 10 min 52 s |
-| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct | alone 7 min 14 s at sf (45 s of block decks, 0.1 s of Icarus, the rest the transistor run) |
-| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | alone 55 s at tt |
-| seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | about 2 s |
-| seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` (81 s of user time on 2 threads) | setup_slack_ns, hold_slack_ns, route_violations | about 2 s |
-| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | alone 2 min 3 s for 30 samples at tt (previous release, bench unchanged) |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | alone 15 s for 30 samples (previous release, bench unchanged) |
-| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | alone 16 s for 30 samples (previous release, bench unchanged) |
-| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | alone 19 s (previous release, bench unchanged) |
-| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | alone 14 s (previous release, bench unchanged) |
+| bench | circuit and stimulus | figures | CPU time | budget |
+|---|---|---|---|---|
+| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock | errors | alone 8 min 33 s at tt; in CI 7 min 41 s at tt, 8 min 1 s to 9 min 1 s at the other corners | 8 min |
+| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, wl_margin_ns, pre_margin_ns | alone 2 min 28 s at tt; in CI 1 min 51 s to 1 min 52 s at tt, ff, sf and fs, 3 min 13 s at ss | 2 min |
+| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 20 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, iret_ua, isleep_ua, vdda at the start and end of the power-down | alone 2 min 23 s at tt and 4 min 16 s at ss, nominal devices; in CI 2 min 20 s to 4 min 14 s a run | 3 min for both power-downs |
+| macro_retention_complement | the same with the complement stored, woken by reset | errors, wake_ns, iret_ua, isleep_ua, vdda | alone 5 min 8 s at ss, nominal devices; in CI 2 min 31 s to 3 min 32 s a run | (in the line above) |
+| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | alone 4 min 38 s at tt; in CI 4 min 20 s | 3 min |
+| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct | alone 3 min 21 s at tt; in CI its transistor run took at most 3 min 16 s | 4 min |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | alone 58 s at tt | |
+| seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | alone 3.2 s | 1 min |
+| seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all`, which took 89 s of user time and 74 s of wall time with the netlists and the layout | setup_slack_ns, hold_slack_ns, route_violations | alone 3.1 s | 10 min with the flow |
+| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | alone 3 min 6 s for 30 samples at tt; run side by side, 3 min 0 s with KLU and 3 min 2 s with the default solver, with the same figures | 5 s a sample |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | alone 24 s for 30 samples at tt | 2 s a sample |
+| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | alone 25 s for 30 samples at tt | |
+| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | alone 27 s at tt | |
+| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | alone 20 s at tt | |
 
-Most of a macro run is its clock cycles and its initial solution. On
-macro_read at tt (`rusage everything`), the models expand in 17 s, the initial
-solution takes 46 iterations and about 160 s with the 529 nodes that `.ic` or
-`.nodeset` sets (every cell's two nodes and the sequencer's flops), and the
-55 ns transient takes 140 s at 761 time points. A cell left unset can start at
-its metastable point, so the read and function benches set every cell;
-setting one node of each cell made the initial solution take 202 iterations
-and saved nothing. macro_retention's 10 us power-down takes 43 time points,
-and its cost is the operating point and the wake, the read, the write and the
-cell check that follow. The aims for run cost were macro_read 2 min,
-macro_rw 8 min, macro_retention 4 min a sample and macro_power 4 min, and all
-four are missed.
+Most of a macro run is its clock cycles and its initial solution, on a
+matrix of about 24,000 equations (the kit's transistors carry internal drain,
+source and body nodes). With the default sparse solver, macro_read at tt took
+356 s alone: 166 s for the initial solution, most of it clearing the rows of
+the 529 nodes that `.ic` or `.nodeset` sets in each iteration, and 178 s for
+the transient (user time). KLU brought that run to 141 s with the same figures (see the
+failures list, "CI wall time"). A cell left unset can start at its metastable
+point, so the read and function benches set every cell. macro_retention's
+10 us power-down takes 43 time points, and its cost is the operating point
+and the wake, the read, the write and the cell check that follow. Against the
+architecture's budgets: macro_read stays within its 2 min in CI at tt, ff, sf
+and fs but not at ss (3 min 13 s) nor alone at tt (2 min 28 s); macro_rw
+runs from 0.3 min under its 8 min to 1 min over; the two retention benches
+together take about 5 to 8 min a sample, against 3 min for both
+power-downs; macro_power is 1.3 to 1.6 min over its 3 min; the model bench is
+within its 4 min.
 
 ## Files
 

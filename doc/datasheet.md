@@ -95,7 +95,7 @@ undefined. Every other word keeps its data.
 
 ## Electrical characteristics
 
-The figures below are from the `signoff run` of CI on fbf3209, at the five
+The figures below are from the `signoff run` of CI on 0a65086, at the five
 corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors), ff (1.98 V, 85 C, low), sf (1.62 V, 0 C) and fs
 (1.62 V, 85 C). "Extracted" means the transistor macro with its drawn column
@@ -126,7 +126,7 @@ specification's.
 | retention_complement (own), bits lost, complement woken by reset, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column |
 | wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 133.28 ns (ss) | tt 132.27, ff 131.65, sf 132.96, fs 132.80 | extracted column |
 | write_margin (own), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic |
-| model_split (own), the model's split at se | at least 100 mV | 380 mV (sf) | tt 597, ss 603, ff 445, fs 787 | model |
+| model_split (own), the model's split at se | at least 100 mV | 379 mV (sf) | tt 597, ss 603, ff 450, fs 792 | model |
 | wl_margin (own), access step 2 | above 0 ns | 0.411 ns (ff) | tt 0.514, ss 0.460, sf 0.690, fs 0.646 | extracted column, routed sequencer |
 | pre_margin (own), access step 5 | above 0 ns | 0.281 ns (ff) | tt 0.482, ss 0.336, sf 0.762, fs 0.595 | extracted column, routed sequencer |
 
@@ -152,7 +152,7 @@ specification's.
 |---|---|---|
 | active, alternating writes and reads of opposite data at 50 MHz, tt, 1.8 V | 349 uW, 194 uA | extracted (macro_power) |
 | sleep, whole macro (vdd and vdd_array), highest of the samples | tt 0.0252 uA, ss 0.389 uA, ff 5.89 uA, sf 0.00401 uA, fs 1.37 uA | extracted (both retention benches) |
-| sleep, array supply vdd_array alone, highest of the samples | tt 0.00096 uA, ss 0.00074 uA, ff 0.011 uA, sf 0.00072 uA, fs 0.0081 uA | extracted (both retention benches) |
+| sleep, array supply vdd_array alone, highest of the samples | tt 0.00096 uA, ss 0.00073 uA, ff 0.011 uA, sf 0.00072 uA, fs 0.0081 uA | extracted (both retention benches) |
 
 The sleep currents are averaged from 1 us into the 10 us power-down to its
 end, with the clock stopped. Most of the whole macro's sleep current is the
@@ -161,7 +161,7 @@ leakage of the periphery and the sequencer on vdd, which stay powered.
 ## Plots
 
 Every plot is written by `doc/plots.py` from the output folder of the
-`signoff run` of CI on fbf3209.
+`signoff run` of CI on 0a65086.
 
 ![read at ss](read_ss.png)
 

@@ -309,7 +309,8 @@ the time went into factoring and solving the matrix with the default sparse
 solver.
 
 Fix: the configuration's `[spice]` options select the KLU solver for every
-run. Measured alone, with `rusage everything` and `/usr/bin/time`:
+run. Measured alone (user time of `/usr/bin/time`, with `rusage everything`
+for the split between the initial solution and the transient):
 
 | run | default solver | KLU | figures |
 |---|---|---|---|
