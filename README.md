@@ -127,11 +127,11 @@ judged on the same extracted column by bitline_split on macro_read.
 
 The crossings of the specification's ranges (ss at 85 C, ff at 0 C and 1.98 V,
 ff at 85 C and 1.62 V, and the passives against the transistors) are outside
-CI. `make crossings` runs each block's shortest bench there, and
-`doc/crossings.md` holds the figures. In the runs of the previous release
-every block worked and met its rows at every crossing. They were not run again
-for this release, whose sequencer is routed and whose retention and function
-benches changed, so the crossings are not characterised for it.
+CI. `make crossings` runs each block's shortest bench and the macro's read,
+function and both retention benches there, and `doc/crossings.md` holds the
+figures of its run on 1bfd9bd. Every block and the whole macro work and meet
+their rows at every crossing. The slowest read of the range is at ss and 85 C,
+3.11 ns on the extracted column.
 
 ## Waveforms
 

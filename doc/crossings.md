@@ -20,17 +20,16 @@ figures as the sign-off corners ss and ff wherever the benches hold only
 transistors and extracted wire.
 
 Every block works at every crossing and meets every row that its bench
-carries, so no crossing was added to the sign-off configuration. These runs
-were made on the release before the sequencer was routed and before
-macro_retention and macro_rw gained their cell checks, and they were not made
-again since.
+carries, so no crossing was added to the sign-off configuration. All the runs
+below were made with `make crossings` on commit 1bfd9bd (the routed
+sequencer, the retention benches with their write and cell checks, the KLU
+solver); macro_retention_complement, which that commit's target did not yet
+run, was run by hand with the command that the target now holds.
 
 ## Column (extracted)
 
 `signoff sim crossings/crossings_column.toml column_read column_offset`,
-nominal devices, the same command as `make crossings`, run again by hand after
-column_read and column_offset moved to kit cells for the wordline drivers and
-the se chain (see the README).
+nominal devices. The column's configuration keeps the default solver.
 
 | figure | ss_hot | ff_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit |
 |---|---|---|---|---|---|---|
@@ -59,18 +58,28 @@ its row requires.
 ## Whole macro (extracted column)
 
 `signoff sim crossings/crossings_sram16x16.toml macro_read macro_rw`, and
-`macro_retention --samples 0`, nominal devices, every column extracted. The
-retention run at ff_passives_high was killed for memory the first time, while
-CI ran beside it, and was run again for that crossing alone
-(`--corner ff_passives_high`).
+`macro_retention --samples 0` and `macro_retention_complement --samples 0`,
+nominal devices, every column extracted, the routed sequencer with its wire
+capacitance.
 
 | figure | ss_hot | ff_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit |
 |---|---|---|---|---|---|---|
-| read access (ns) | 2.94 | 1.47 | 2.23 | 2.90 | 1.57 | at most 5 |
-| bitline split at se (mV) | 838 | 993 | 854 | 770 | 997 | at least 100 |
+| read access (ns) | 3.11 | 1.59 | 2.32 | 3.09 | 1.67 | at most 5 |
+| bitline split at se (mV) | 820 | 1050 | 760 | 752 | 993 | at least 100 |
+| access step 2 margin, wl_margin (ns) | 0.479 | 0.397 | 0.621 | 0.460 | 0.411 | above 0 |
+| access step 5 margin, pre_margin (ns) | 0.400 | 0.305 | 0.513 | 0.336 | 0.281 | above 0 |
 | macro_rw bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| retention, bits lost in both power-downs | 0 | 0 | 0 | 0 | 0 | 0 |
-| wake to the first correct read (ns) | 133.1 | 131.4 | 132.1 | 133.0 | 131.5 | at most 200 |
-| settled array supply in sleep (V) | 1.110 | 1.320 | 1.062 | 0.941 | 1.405 | |
-| array supply current in sleep, iret_ua (nA) | 1.25 | 1.08 | 6.97 | 0.72 | 9.43 | |
-| whole macro's sleep current, isleep_ua (uA) | 1.22 | 0.10 | 2.78 | 0.21 | 5.79 | |
+| retention, bits lost, pattern woken by sleep | 0 | 0 | 0 | 0 | 0 | 0 |
+| wake by sleep to the first correct read (ns) | 103.2 | 101.6 | 102.3 | 103.2 | 101.7 | at most 200 |
+| retention, bits lost, complement woken by reset | 0 | 0 | 0 | 0 | 0 | 0 |
+| rst_n release to the first correct read (ns) | 133.1 | 131.5 | 132.3 | 133.1 | 131.6 | at most 200 |
+| settled array supply in sleep (V) | 1.111 | 1.320 | 1.061 | 0.941 | 1.405 | |
+| array supply current in sleep, iret_ua (nA) | 1.23 | 1.09 | 6.97 | 0.72 | 9.43 | |
+| whole macro's sleep current, isleep_ua (uA) | 2.00 | 0.10 | 2.79 | 0.35 | 5.79 | |
+
+The slowest read of the specification's range is at ss_hot, 3.11 ns against
+3.09 ns at the sign-off corner ss; the smallest split is at ss_passives_low,
+which gives the sign-off corner's figures because the design holds no kit
+passive. The step 2 margin is smallest at ff_cold, 0.397 ns against 0.411 ns
+at ff. The array supply's settled level, current and sleep current are those
+of the pattern's run; the complement's agree within 1.1 mV and 0.03 nA.

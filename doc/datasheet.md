@@ -137,7 +137,7 @@ specification's.
 | clock period | 10 ns and 20 ns on transistors (macro_rw, macro_read and the model at 10 ns, macro_power and the wake edges at 20 ns); 10, 20 and 400 ns in seq_sim | benches |
 | clock high and low time | at least 5 ns each, as the benches run | benches |
 | cs, we, addr, din, sleep setup and hold to the rising edge | half a clock period each: every bench changes them at the falling edge, and the flow's constraints time them from there | benches, 0.34 ns setup and 0.093 ns hold slack at 10 ns (routed, slow and fast, 5 % derate) |
-| read access, clk pin to dout | 3.09 ns at most (ss); tt 2.23, ff 1.67, sf 2.92, fs 2.80 | extracted |
+| read access, clk pin to dout | 3.09 ns at most (ss); tt 2.23, ff 1.67, sf 2.92, fs 2.80; 3.11 ns at ss, 1.62 V and 85 C, a crossing outside CI | extracted |
 | wl_en after the predecode lines and pre_n (access step 2) | 0.41 ns at least (ff); tt 0.51, ss 0.46, sf 0.69, fs 0.65 | extracted |
 | pre_n after the wordline and se (access step 5) | 0.28 ns at least (ff); tt 0.48, ss 0.34, sf 0.76, fs 0.59 | extracted |
 | sleep sampled low to ready | 4 rising edges | seq_sim, macro_retention |
@@ -193,9 +193,11 @@ The array supply through the wake by sleep (macro_retention) and by reset
 
 - Clock periods other than 10 and 20 ns on the transistors, duty cycles other
   than 50 %, and input setup or hold shorter than half a period.
-- Corners other than the five above. The crossings of the ranges (ss at 85 C,
-  ff at 0 C, ff at 1.62 V and 85 C, the passives against the transistors) were
-  run on the previous release only (`doc/crossings.md`).
+- Corners other than the five above and the five crossings of the ranges
+  (ss at 85 C, ff at 0 C and 1.98 V, ff at 1.62 V and 85 C, the passives
+  against the transistors), which `make crossings` ran outside CI on 1bfd9bd
+  with nominal devices (the project's crossings table): every row held there,
+  and the slowest read, 3.11 ns, is at ss and 85 C.
 - Power-downs longer than 10 us. Each starts from the settled sleep state, so
   a longer one sees the same array supply, but only 10 us are simulated.
 - Mismatch in the whole-macro read and write benches. Mismatch is drawn in
