@@ -45,7 +45,8 @@ Findings of the first review
        large steps, explicit maximum steps, a short macro_read, and the KLU
        solver for every run of the macro's configuration.
      - Each bench's CPU time is in the README. The CI run on 0a65086 took
-       31.4 min on 8 cores, against the aim of 30 min; with the default
+       31.4 min on 8 cores and the one on 33f0a7b 35.3 min, against the aim
+       of 30 min; with the default
        solver it had taken 88 min (see the failures list, "CI wall time").
        CI was not run on 2 cores; the sampled CPU time of that run (about
        143 min) puts it above 70 min there.

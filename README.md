@@ -227,7 +227,9 @@ empty HOME) took 31.4 min (1,886 s) of wall time on 8 cores: about 3 min to
 install, build and run the tests, under 1 min for the column's configuration,
 27 min for the macro's rows and 2.4 min for its planted faults. That is within
 the 50 min set for this release and 1.4 min over the specification's aim of
-30 min. Six runs go at once, because each macro run holds about 3 GB. The
+30 min. The CI run on 33f0a7b, with the same figures, took 35.3 min
+(2,117 s), 30.4 min of it for the macro's rows, so the wall time varies by
+some minutes from run to run. Six runs go at once, because each macro run holds about 3 GB. The
 simulator processes sampled in that run used about 143 min of CPU, not
 counting the runs shorter than the 10 s sampling step, so on 2 cores the run
 could not take much less than 75 min; it was not run on 2 cores.
