@@ -15,10 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "seq"))
 
 import blocks  # noqa: E402
 import gen_benches  # noqa: E402
 import macro_waves  # noqa: E402
+import run_seq_sim  # noqa: E402
 
 BITS = 16
 START_NS = 200.0
@@ -201,25 +203,13 @@ def icarus_bench(sources, start_words, parameters):
     return "\n".join(lines)
 
 
-def kit_models():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    folder = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for model in models:
-        if not model.is_file():
-            raise BenchError(f"kit cell model not found: {model}")
-    return models
-
-
 def run_icarus(bench_text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "model_tb.sv"
     bench.write_text(bench_text)
     # Flops switch 1 ps after the clock, so the control edges sit at the clock pin.
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY=#{UNIT_DELAY_NS}",
-                       "-o", "model.vvp", "-s", "model_tb", *map(str, kit_models()),
+                       "-o", "model.vvp", "-s", "model_tb", *map(str, run_seq_sim.kit_models()),
                        str(ROOT / "rtl" / "sram_sequencer.sv"),
                        str(ROOT / "model" / "sram16x16.sv"), bench.name]
     for command, log in ((compile_command, "iverilog.log"),
@@ -443,7 +433,8 @@ def main(argv=None):
         print(f"transistor_split_mv = {transistor_split * 1e3:.2f}", flush=True)
         print(f"error_pct = {error_pct(access_ns, transistor_ns):.3f}", flush=True)
         progress("cpu seconds: " + ", ".join(f"{key} {value:.1f}" for key, value in cpu.items()))
-    except (BenchError, blocks.BlockError, macro_waves.MeasureError) as error:
+    except (BenchError, blocks.BlockError, macro_waves.MeasureError,
+            run_seq_sim.BenchError) as error:
         print(f"error: {error}", file=sys.stderr, flush=True)
         return 1
     except SystemExit as error:

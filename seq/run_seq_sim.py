@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 
+import routed_to_spice  # noqa: E402
 import seq_flow  # noqa: E402
 
 FLOW_RESULTS = seq_flow.stage_dir(seq_flow.WORK, "results")
@@ -27,8 +28,6 @@ COUNTS = re.compile(r"^reads = (\d+) writes = (\d+) checks = (\d+)$", re.MULTILI
 MARGIN = re.compile(r"^margin (\w+) = (-?\d+(?:\.\d+)?)$", re.MULTILINE)
 SDF_PROBLEM = re.compile(r"^SDF (?:WARNING|ERROR).*$", re.MULTILINE)
 UNMATCHED_PATH = re.compile(r"Unable to match ModPath (\w+) -> \w+ in (?:\S+\.)?(\w+)$")
-INSTANCE = re.compile(r"^\s*sky130_fd_sc_hd__\w+\s+(\w+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
-PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
 
 
 class BenchError(Exception):
@@ -156,9 +155,9 @@ def write_delays(netlist, spef, folder, corner=CORNER):
 # first one's path then carries.
 def shared_pins(netlist_text):
     shared = set()
-    for instance, body in INSTANCE.findall(netlist_text):
+    for _, instance, body in routed_to_spice.INSTANCE.findall(netlist_text):
         seen = set()
-        for pin, net in PIN.findall(body):
+        for pin, net in routed_to_spice.PIN.findall(body):
             net = net.strip()
             if net in seen:
                 shared.add((instance, pin))

@@ -1,3 +1,4 @@
+// Hand-written test case for flow/routed_to_spice.py, in the form of the flow's 6_final.v.
 module top (a,
     clk,
     y);
