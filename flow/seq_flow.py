@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from routed_to_spice import flat_net
+from routed_to_spice import INSTANCE, flat_net
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow" / "orfs"
@@ -52,8 +52,8 @@ def gate_cells(path):
     """{instance: cell} of a flat gate netlist."""
     text = Path(path).read_text()
     cells = {}
-    for cell, name in re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\(", text, re.M):
-        cells[name.replace("\\", "")] = cell
+    for cell, name, _ in INSTANCE.findall(text):
+        cells[name.replace("\\", "").strip()] = cell
     if not cells:
         raise FlowError(f"{path}: no kit cells")
     return cells
