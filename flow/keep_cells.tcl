@@ -20,9 +20,14 @@ proc kept_instances { } {
   return $kept
 }
 
+# The input delay gates are kept, but the nets they drive stay free, so
+# that the flow can still repair the logic behind them.
 proc kept_nets { } {
   set nets {}
   foreach inst [kept_instances] {
+    if { [string match "*input_delay*" [$inst getName]] } {
+      continue
+    }
     foreach iterm [$inst getITerms] {
       set net [$iterm getNet]
       if { $net != "NULL" && [$iterm isOutputSignal] } {

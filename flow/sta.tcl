@@ -16,3 +16,11 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Print the worst setup and hold slack of each data input
+foreach port [get_ports {cs we sleep addr[*] din[*]}] {
+  foreach delay {max min} {
+    puts "input [get_full_name $port] $delay"
+    report_checks -from $port -path_delay $delay -format end -digits 4
+  }
+}

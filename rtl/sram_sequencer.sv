@@ -24,6 +24,10 @@ module sram_sequencer (
   localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
   logic clk_buf;
+  logic cs_in;
+  logic we_in;
+  logic sleep_in;
+  logic [3:0] addr_in;
   logic reset_n;
   logic [1:0] reset_pipe;
   logic [2:0] reset_chain;
@@ -43,6 +47,8 @@ module sram_sequencer (
   logic clk_d;
   logic clk_d2;
   logic clk_any;
+  logic data_clk;
+  logic [15:0] din_delayed;
   logic precharge_enable;
   logic wl_gate;
   logic write_gate;
@@ -52,6 +58,17 @@ module sram_sequencer (
 
   // Clock buffer
   sky130_fd_sc_hd__clkbuf_16 clock_buffer (.A(clk), .X(clk_buf));
+
+  // Delay control inputs
+  // One delay gate on each control input matches the clock buffer's
+  // insertion delay, so the SoC may change the inputs at the clk edge.
+  sky130_fd_sc_hd__dlygate4sd1_1 cs_input_delay    (.A(cs),    .X(cs_in));
+  sky130_fd_sc_hd__dlygate4sd1_1 we_input_delay    (.A(we),    .X(we_in));
+  sky130_fd_sc_hd__dlygate4sd1_1 sleep_input_delay (.A(sleep), .X(sleep_in));
+
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_input_delays
+    sky130_fd_sc_hd__dlygate4sd1_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
+  end
 
   // Reset synchronizer
   always_ff @(posedge clk_buf or negedge rst_n)
@@ -69,7 +86,7 @@ module sram_sequencer (
   sky130_fd_sc_hd__buf_4 late_reset_buffer (.A(reset_chain[2]), .X(reset_d2_n));
 
   // Access request
-  assign access = ready & cs;
+  assign access = ready & cs_in;
 
   always_ff @(posedge clk_buf or negedge reset_n)
     if (!reset_n) begin
@@ -78,22 +95,22 @@ module sram_sequencer (
       read_active  <= 1'b0;
     end else begin
       active       <= access;
-      write_active <= access & we;
-      read_active  <= access & ~we;
+      write_active <= access & we_in;
+      read_active  <= access & ~we_in;
     end
 
   // Register sense-amplifier release
   always_ff @(posedge clk_buf or negedge reset_d2_n)
     if (!reset_d2_n) sense_active <= 1'b0;
-    else             sense_active <= access & ~we;
+    else             sense_active <= access & ~we_in;
 
   // Predecode address
   always_comb begin
     pd_a_next = pd_a;
     pd_b_next = pd_b;
     if (access) begin
-      pd_a_next = 4'b0001 << addr[1:0];
-      pd_b_next = 4'b0001 << addr[3:2];
+      pd_a_next = 4'b0001 << addr_in[1:0];
+      pd_b_next = 4'b0001 << addr_in[3:2];
     end
   end
 
@@ -119,11 +136,11 @@ module sram_sequencer (
       ready      <= 1'b0;
       wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
     end else if (asleep) begin
-      if (!sleep) begin
+      if (!sleep_in) begin
         asleep     <= 1'b0;
         wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
       end
-    end else if (sleep && !access) begin
+    end else if (sleep_in && !access) begin
       asleep <= 1'b1;
       ready  <= 1'b0;
     end else if (!ready) begin
@@ -155,12 +172,21 @@ module sram_sequencer (
   sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
   sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
 
-  // Latch write data
-  // The latches close at the rising edge and open only once clk_d2 has
-  // fallen, after wen, so new data never reaches a cell still being written.
-  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
-    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din[bit_index]), .GATE_N(clk_any), .Q(din_q[bit_index]));
+  // Register write data
+  // The data flops are clocked only at an edge that starts a write, so
+  // din_q holds from one write to the next. Their clock arrives through the
+  // clock buffer and the clock gate, up to 0.8 ns after clk at the slow
+  // corner, so each din bit is delayed by about as much to give the SoC a
+  // hold of zero at the pin.
+  sky130_fd_sc_hd__dlclkp_4 data_clock_gate (.CLK(clk_buf), .GATE(access & we_in), .GCLK(data_clk));
+
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_input_delays
+    sky130_fd_sc_hd__dlygate4sd3_1 input_delay (.A(din[bit_index]), .X(din_delayed[bit_index]));
   end
+
+  always_ff @(posedge data_clk or negedge reset_d2_n)
+    if (!reset_d2_n) din_q <= '0;
+    else             din_q <= din_delayed;
 
   // Gate access strobes
   sky130_fd_sc_hd__and2_1 wl_and    (.A(clk_d), .B(active),       .X(wl_gate));
