@@ -4,6 +4,8 @@
 import re
 from pathlib import Path
 
+SDC = Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
+
 ROWS = 16
 BITS = 16
 EDGE_NS = 0.15
@@ -35,6 +37,21 @@ WAKE_EDGES = 4
 RESET_WAKE_EDGES = 6
 
 
+def input_timing(path=SDC):
+    """Setup and hold of the inputs at the clk pin, in ns, as the constraints state them."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("input_setup", "input_hold"):
+        found = re.findall(rf"^set {name} (-?\d+(?:\.\d+)?)\s*$", text, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"gen_benches: {path} sets {name} {len(found)} times, not once")
+        values[name] = float(found[0])
+    return values["input_setup"], values["input_hold"]
+
+
+INPUT_SETUP_NS, INPUT_HOLD_NS = input_timing()
+
+
 def stored_word(address):
     word = BASE_WORDS[address // 2]
     return word if address % 2 == 0 else ~word & MASK
@@ -45,10 +62,19 @@ def bit_of(word, bit):
 
 
 class Stimulus:
-    """Cycle-by-cycle input values, typed out as PWL sources."""
+    """Cycle-by-cycle input values, typed out as PWL sources.
 
-    def __init__(self, period_ns, **initial):
+    The inputs change as a SoC's rising-edge flops drive them, a hold time
+    after each edge. With window set, each value is valid only from the setup
+    time before its edge to the hold time after it. In between, every input
+    first takes the complement of the value just sampled and then that of the
+    coming value, so that each bit changes at both ends of its window. rst_n
+    is asynchronous and keeps its level.
+    """
+
+    def __init__(self, period_ns, window=False, **initial):
         self.period_ns = period_ns
+        self.window = window
         self.cycles = []
         self.periods = []
         self.expect = []
@@ -86,9 +112,10 @@ class Stimulus:
         return START_NS + sum(self.periods[:index]) + paused
 
     def change_ns(self, index):
-        """Inputs change at the falling edge before the edge that samples them."""
-        before = self.periods[index - 1] if index > 0 else self.periods[0]
-        return self.edge_ns(index) - before / 2
+        """Time at which the inputs of cycle index take their value."""
+        if self.window or index == 0:
+            return self.edge_ns(index) - INPUT_SETUP_NS
+        return self.edge_ns(index - 1) + INPUT_HOLD_NS
 
     def pin_levels(self, values):
         levels = {
@@ -110,20 +137,29 @@ class Stimulus:
         return level
 
     def pwl(self, pin):
+        """PWL points of an input, each change centred on its time as the clock's edges are."""
         points = []
         level = None
         if self.initial:
             level = self.pin_levels(self.defaults() | self.initial)[pin]
             points.append((0.0, level))
-        for index, values in enumerate(self.cycles):
-            new = self.pin_levels(values)[pin]
-            when = self.change_ns(index)
+
+        def change(when, new):
+            nonlocal level
             if level is None:
                 points.append((0.0, new))
             elif new != level:
-                points.append((when, level))
-                points.append((when + EDGE_NS, new))
+                points.append((when - EDGE_NS / 2, level))
+                points.append((when + EDGE_NS / 2, new))
             level = new
+
+        for index, values in enumerate(self.cycles):
+            new = self.pin_levels(values)[pin]
+            if self.window and index > 0 and pin != "rst_n":
+                released = self.edge_ns(index - 1) + INPUT_HOLD_NS
+                change(released, 1 - level)
+                change((released + self.change_ns(index)) / 2, 1 - new)
+            change(self.change_ns(index), new)
         return points
 
     def clock_pwl(self):
@@ -305,8 +341,10 @@ def control(stimulus, nodes, measures=(), written=None):
 
 
 def macro_rw(netlist_path):
-    # Start ready, as after a completed reset, at the fast clock
-    stimulus = Stimulus(FAST_PERIOD_NS)
+    # Start ready, as after a completed reset, at the fast clock, with every
+    # input valid only from the setup time before each edge to the hold time
+    # after it
+    stimulus = Stimulus(FAST_PERIOD_NS, window=True)
 
     # Write each word over its complement and read it straight back. Odd
     # words are the complements of the even ones, so every other read turns
@@ -327,7 +365,9 @@ def macro_rw(netlist_path):
     lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* every cell starts at the complement of the bit written to it"]
     lines += cell_ic(start)
-    lines += control(stimulus, save_list(cell_nodes()), checks, save_list()) + start_lines(start)
+    inputs = [f"v({pin})" for pin in INPUTS if pin != "rst_n"]
+    lines += control(stimulus, save_list(cell_nodes() + inputs), checks, save_list(inputs))
+    lines += start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -407,6 +447,7 @@ IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0
               "read_active": 0, "sense_active": 0, "wake_count0": 0, "wake_count1": 0,
               "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
               "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
+IDLE_FLOPS |= {f"din_q{bit}": 0 for bit in range(BITS)}
 READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
 ASLEEP_STATE = {"asleep": 1, "ready": 0} | IDLE_FLOPS
 

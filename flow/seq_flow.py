@@ -12,6 +12,10 @@ from pathlib import Path
 from routed_to_spice import INSTANCE, flat_net
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from gen_benches import input_timing  # noqa: E402
+
 WORK = ROOT / "build" / "flow" / "orfs"
 PLATFORM = "sky130hd"
 DESIGN = "sram_sequencer"
@@ -19,6 +23,9 @@ FLOW_THREADS = 2
 LIBERTY = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)\s*$", re.M)
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.\s*$", re.M)
+INPUT_PORTS = ["cs", "we", "sleep"] + [f"addr[{bit}]" for bit in range(4)] + [f"din[{bit}]" for bit in range(16)]
+INPUT_HEADER = re.compile(r"^input (\S+) (max|min)\s*$")
+ENDPOINT = re.compile(r"^\S+ \(\S+\)\s+-?\d+\.\d+\s+-?\d+\.\d+\s+(-?\d+\.\d+) \((?:MET|VIOLATED)\)\s*$")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
 
@@ -90,6 +97,40 @@ def parse_sta(text, corner):
     return float(slacks["max"]), float(slacks["min"])
 
 
+def parse_inputs(text, corner):
+    """Worst setup and hold slack from each data input of one OpenSTA log, in ns."""
+    slacks = {}
+    port = None
+    for line in text.splitlines():
+        header = INPUT_HEADER.match(line)
+        if header:
+            port = header.groups()
+            if port in slacks:
+                raise FlowError(f"{corner}: input {port[0]} {port[1]} reported twice")
+            continue
+        endpoint = ENDPOINT.match(line)
+        if port and endpoint:
+            slacks[port] = float(endpoint.group(1))
+            port = None
+        elif port and line.strip().startswith("No paths"):
+            raise FlowError(f"{corner}: no {port[1]} path from input {port[0]}")
+    missing = [f"{name} {delay}" for name in INPUT_PORTS for delay in ("max", "min")
+               if (name, delay) not in slacks]
+    if missing:
+        raise FlowError(f"{corner}: no slack for input " + ", ".join(missing))
+    return {name: (slacks[(name, "max")], slacks[(name, "min")]) for name in INPUT_PORTS}
+
+
+def input_times(slacks, setup_ns, hold_ns):
+    """Setup and hold that each input needs at the clk pin, from its slack against the constraints."""
+    return {name: (setup_ns - setup, hold_ns - hold) for name, (setup, hold) in slacks.items()}
+
+
+def worst_needs(times):
+    """Longest setup and hold over (setup, hold) pairs."""
+    return max(setup for setup, _ in times), max(hold for _, hold in times)
+
+
 def run_sta(work, corner, log_dir):
     results = stage_dir(work, "results")
     library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -106,7 +147,7 @@ def run_sta(work, corner, log_dir):
     (Path(log_dir) / f"sta_{corner}.log").write_text(text)
     if run.returncode != 0:
         raise FlowError(f"{corner}: OpenSTA stopped with status {run.returncode}")
-    return parse_sta(text, corner)
+    return parse_sta(text, corner), parse_inputs(text, corner)
 
 
 def route_violations(work):
@@ -151,9 +192,22 @@ def check(work, log_dir):
     print(f"seq_flow: {kept} hand-placed cells routed as synthesised")
     count = check_netlist(os.environ.get("SIGNOFF_NETLIST"), results / "6_final.v")
     print(f"seq_flow: the simulated netlist holds the {count} routed cells")
-    setup, hold = worst([run_sta(work, corner, log_dir) for corner in LIBERTY])
+    runs = {corner: run_sta(work, corner, log_dir) for corner in LIBERTY}
+    setup, hold = worst([slacks for slacks, _ in runs.values()])
+
+    # Print what each input needs at the pin
+    setup_ns, hold_ns = input_timing(ROOT / "flow" / "constraint.sdc")
+    needs = []
+    for corner, (_, inputs) in runs.items():
+        for name, (setup_time, hold_time) in input_times(inputs, setup_ns, hold_ns).items():
+            print(f"seq_flow: {name} at the {corner} corner needs setup {setup_time:.3f} ns "
+                  f"and hold {hold_time:.3f} ns")
+            needs.append((setup_time, hold_time))
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    setup_need, hold_need = worst_needs(needs)
+    print(f"input_setup_ns = {setup_need:.4f}")
+    print(f"input_hold_ns = {hold_need:.4f}")
     print(f"route_violations = {route_violations(work)}")
 
 

@@ -11,6 +11,7 @@ import numpy as np
 
 EDGE_WINDOW_NS = 2.0
 SAMPLE_BEFORE_NS = 0.5
+HOLD_SIDE_NS = 0.5
 BITS = 16
 ROWS = 16
 
@@ -352,6 +353,34 @@ def step_margins(waves, reads, vdd):
     return min(wordline_margins), min(precharge_margins)
 
 
+def input_timing(waves, vdd, inputs):
+    """Least setup and hold of the input pins around the clock pin's rising edges.
+
+    Each input crossing is taken against its nearest clock edge. One later
+    than HOLD_SIDE_NS before that edge is a change after the old value was
+    sampled, and its offset is a hold (negative if it came before the edge).
+    An earlier one is the arrival of the next value, and its lead is a setup.
+    """
+    time = waves["time"]
+    edges = crossings(time, wave(waves, "clk"), vdd / 2, rising=True)
+    if len(edges) == 0:
+        raise MeasureError("no clock edge")
+    holds, setups = [], []
+    for node in inputs:
+        values = wave(waves, node)
+        changes = np.concatenate([crossings(time, values, vdd / 2, rising=True),
+                                  crossings(time, values, vdd / 2, rising=False)])
+        for change in changes:
+            offset = change - edges[np.argmin(np.abs(edges - change))]
+            if offset > -HOLD_SIDE_NS * 1e-9:
+                holds.append(offset)
+            else:
+                setups.append(-offset)
+    if not holds or not setups:
+        raise MeasureError("no input change on one side of the clock edges")
+    return min(setups), min(holds)
+
+
 def run_arguments(parser, argv):
     """Run folder and supply, from the command line or from signoff's environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -365,7 +394,7 @@ def run_arguments(parser, argv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "steps"])
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "steps", "inputs"])
     args = run_arguments(parser, argv)
 
     try:
@@ -384,6 +413,11 @@ def main(argv=None):
             for words, values in load_cell_checks(folder / "run.log").values():
                 errors += cell_errors(words, values, args.vdd)
             print(f"errors = {errors}")
+        if "inputs" in args.figures:
+            pins = ["cs", "we", "sleep"] + [f"addr{bit}" for bit in range(4)]
+            setup, hold = input_timing(waves, args.vdd, pins + [f"din{bit}" for bit in range(BITS)])
+            print(f"input_setup_ns = {setup * 1e9:.4f}")
+            print(f"input_hold_ns = {hold * 1e9:.4f}")
         if "access" in args.figures:
             print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
         if "split" in args.figures:

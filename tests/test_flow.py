@@ -129,3 +129,46 @@ def test_resized_hand_cell_fails(tmp_path):
     # A flop the synthesis named may be resized
     shutil.copy(synthesised, routed)
     assert seq_flow.check_hand_cells(synthesised, routed) == 1
+
+
+def input_block(name, delay, slack):
+    return (f"input {name} {delay}\nmax_delay/setup group clk\n\n"
+            "                                      Required    Actual\n"
+            "Endpoint                                 Delay     Delay     Slack\n"
+            "------------------------------------------------------------------\n"
+            f"flop/D (sky130_fd_sc_hd__dfrtp_1)   10.0673    9.1796    {slack} (MET)\n\n")
+
+
+def input_log(setup=0.4, hold=0.1, skip=None):
+    return "".join(input_block(name, delay, setup if delay == "max" else hold)
+                   for name in seq_flow.INPUT_PORTS for delay in ("max", "min")
+                   if (name, delay) != skip)
+
+
+def test_input_needs_from_slack():
+    slacks = seq_flow.parse_inputs(input_log(0.4, 0.1), "slow")
+    assert len(slacks) == 23
+    times = seq_flow.input_times(slacks, 2.0, 0.0)
+    assert times["din[15]"] == pytest.approx((1.6, -0.1))
+
+
+def test_input_without_report_fails():
+    with pytest.raises(seq_flow.FlowError, match="no slack for input we min"):
+        seq_flow.parse_inputs(input_log(skip=("we", "min")), "fast")
+
+
+def test_input_without_path_fails():
+    text = input_log().replace(input_block("cs", "max", 0.4), "input cs max\nNo paths found.\n")
+    with pytest.raises(seq_flow.FlowError, match="no max path from input cs"):
+        seq_flow.parse_inputs(text, "slow")
+
+
+def test_garbled_input_slack_fails():
+    text = input_log().replace(input_block("sleep", "min", 0.1), input_block("sleep", "min", "0.1x"))
+    with pytest.raises(seq_flow.FlowError, match="sleep min"):
+        seq_flow.parse_inputs(text, "slow")
+
+
+@pytest.mark.parametrize("times", [[(1.6, -0.1), (0.5, 0.2)], [(0.5, 0.2), (1.6, -0.1)]])
+def test_worst_needs_in_either_order(times):
+    assert seq_flow.worst_needs(times) == (1.6, 0.2)

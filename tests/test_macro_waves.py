@@ -187,3 +187,54 @@ def test_array_supply_may_sit_between_rails():
     solution["xdut.vdda"] = 1.2
     macro_waves.check_logic(solution, VDD)
     assert "xdut.vdda" in text
+
+
+def input_waves(changes):
+    """Clock edges at 10, 20 and 30 ns and input pins that ramp at the given times."""
+    sys.path.insert(0, str(CASES))
+    import make_macro_waves as make
+    clock = []
+    for edge in (10.0, 20.0, 30.0):
+        clock += [(edge, VDD), (edge + 5.0, 0.0)]
+    corners = {"v(clk)": make.ramp_wave(0.0, clock)}
+    for name, times in changes.items():
+        level, toggles = 0.0, []
+        for when in times:
+            level = VDD - level
+            toggles.append((when, level))
+        corners[f"v({name})"] = make.ramp_wave(0.0, toggles)
+    return make.sample(corners)
+
+
+def test_input_timing_known_window():
+    waves = input_waves({"din0": [10.3, 18.0, 20.3, 28.0]})
+    setup, hold = macro_waves.input_timing(waves, VDD, ["din0"])
+    assert setup == pytest.approx(2.0e-9, abs=0.01e-9)
+    assert hold == pytest.approx(0.3e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("first, second", [("cs", "din0"), ("din0", "cs")])
+def test_input_timing_takes_least_of_each_side(first, second):
+    waves = input_waves({first: [10.3, 18.0], second: [20.1, 28.5]})
+    setup, hold = macro_waves.input_timing(waves, VDD, [first, second])
+    assert setup == pytest.approx(1.5e-9, abs=0.01e-9)
+    assert hold == pytest.approx(0.1e-9, abs=0.01e-9)
+
+
+def test_input_change_before_the_edge_is_a_negative_hold():
+    waves = input_waves({"we": [9.8, 18.0]})
+    setup, hold = macro_waves.input_timing(waves, VDD, ["we"])
+    assert hold == pytest.approx(-0.2e-9, abs=0.01e-9)
+    assert setup == pytest.approx(2.0e-9, abs=0.01e-9)
+
+
+def test_input_timing_without_setup_side_fails():
+    waves = input_waves({"cs": [10.3, 20.3]})
+    with pytest.raises(macro_waves.MeasureError, match="one side"):
+        macro_waves.input_timing(waves, VDD, ["cs"])
+
+
+def test_input_timing_missing_pin_fails():
+    waves = input_waves({"cs": [10.3, 18.0]})
+    with pytest.raises(macro_waves.MeasureError, match="no wave for din0"):
+        macro_waves.input_timing(waves, VDD, ["cs", "din0"])
