@@ -66,10 +66,11 @@ class Stimulus:
 
     The inputs change as a SoC's rising-edge flops drive them, a hold time
     after each edge. With window set, each value is valid only from the setup
-    time before its edge to the hold time after it. In between, every input
-    first takes the complement of the value just sampled and then that of the
-    coming value, so that each bit changes at both ends of its window. rst_n
-    is asynchronous and keeps its level.
+    time before its edge to the hold time after it. Every input takes the
+    complement of the value just sampled a hold time after the edge, so a
+    value that repeats is restored only a setup time before the next edge,
+    and din keeps the last written word through reads and idle cycles so
+    that its bits repeat. rst_n is asynchronous and keeps its level.
     """
 
     def __init__(self, period_ns, window=False, **initial):
@@ -86,6 +87,8 @@ class Stimulus:
 
     def cycle(self, period_ns=None, **pins):
         values = self.defaults()
+        if self.window and self.cycles:
+            values["din"] = self.cycles[-1]["din"]
         values.update(pins)
         self.cycles.append(values)
         self.periods.append(period_ns or self.period_ns)
@@ -156,9 +159,7 @@ class Stimulus:
         for index, values in enumerate(self.cycles):
             new = self.pin_levels(values)[pin]
             if self.window and index > 0 and pin != "rst_n":
-                released = self.edge_ns(index - 1) + INPUT_HOLD_NS
-                change(released, 1 - level)
-                change((released + self.change_ns(index)) / 2, 1 - new)
+                change(self.edge_ns(index - 1) + INPUT_HOLD_NS, 1 - level)
             change(self.change_ns(index), new)
         return points
 

@@ -32,16 +32,25 @@ def test_inputs_change_a_hold_time_after_the_edge():
     assert midpoints(stimulus.pwl("din0")) == [(edges[0] + HOLD, 1), (edges[1] + HOLD, 0)]
 
 
-def test_window_changes_every_bit_at_both_ends():
+def test_window_restores_a_repeated_value_at_the_setup_time():
     stimulus = gen_benches.Stimulus(10.0, window=True)
     stimulus.idle(1)
     stimulus.write(0, 0x0001)
-    stimulus.write(0, 0x0001)
-    edges = [stimulus.edge_ns(index) for index in range(3)]
-    middle = [(edges[index] + HOLD + edges[index + 1] - SETUP) / 2 for index in range(2)]
+    stimulus.read(0, 0x0001)
+    stimulus.write(1, 0x0000)
+    edges = [stimulus.edge_ns(index) for index in range(4)]
     assert midpoints(stimulus.pwl("din0")) == [
-        (edges[0] + HOLD, 1), (middle[0], 0), (edges[1] - SETUP, 1),
-        (edges[1] + HOLD, 0), (edges[2] - SETUP, 1)]
+        (edges[0] + HOLD, 1), (edges[1] + HOLD, 0), (edges[2] - SETUP, 1), (edges[2] + HOLD, 0)]
+
+
+def test_window_withdraws_each_value_a_hold_time_after_its_edge():
+    stimulus = gen_benches.Stimulus(10.0, window=True)
+    stimulus.write(0, 0x0000)
+    stimulus.write(0, 0x0000)
+    stimulus.write(0, 0x0000)
+    edges = [stimulus.edge_ns(index) for index in range(3)]
+    assert midpoints(stimulus.pwl("cs")) == [
+        (edges[0] + HOLD, 0), (edges[1] - SETUP, 1), (edges[1] + HOLD, 0), (edges[2] - SETUP, 1)]
 
 
 def test_window_leaves_reset_alone():
