@@ -448,7 +448,6 @@ IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0
               "read_active": 0, "sense_active": 0, "wake_count0": 0, "wake_count1": 0,
               "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
               "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
-IDLE_FLOPS |= {f"din_q{bit}": 0 for bit in range(BITS)}
 READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
 ASLEEP_STATE = {"asleep": 1, "ready": 0} | IDLE_FLOPS
 

@@ -5,7 +5,7 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # Input setup and hold at the clk pin, as the datasheet states them
-set input_setup 2.0
+set input_setup 2.5
 set input_hold 0.0
 
 # Inputs come from rising-edge flops of the SoC. They may change at the edge
@@ -25,10 +25,10 @@ set_load 0.05 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Latch clock of the precharge latch
-# clk_any rises with clk_buf and falls with clk_d2, so the latch closes through
-# the A pin alone. The B arc only opens it, and what it passes goes out on
+# Latch clock of the precharge and data latches
+# clk_any rises with clk_buf and falls with clk_d2, so the latches close through
+# the A pin alone. The B arc only opens them, and what they pass goes out on
 # unconstrained outputs, so it is disabled. Through it the hold check closes
-# the latch 4 ns late. A generated clock on the gate does the same, but in
+# the latches 4 ns late. A generated clock on the gate does the same, but in
 # the flow's two-corner timing run its latency mixes the corners.
 set_disable_timing -from B -to X [get_cells clock_any_gate]

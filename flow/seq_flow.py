@@ -25,7 +25,8 @@ SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)\s*$", re.M)
 UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.\s*$", re.M)
 INPUT_PORTS = ["cs", "we", "sleep"] + [f"addr[{bit}]" for bit in range(4)] + [f"din[{bit}]" for bit in range(16)]
 INPUT_HEADER = re.compile(r"^input (\S+) (max|min)\s*$")
-ENDPOINT = re.compile(r"^\S+ \(\S+\)\s+-?\d+\.\d+\s+-?\d+\.\d+\s+(-?\d+\.\d+) \((?:MET|VIOLATED)\)\s*$")
+PATH_SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$")
+BORROW = re.compile(r"^(max|actual) time borrow\s+(-?\d+\.\d+)\s*$")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
 
@@ -98,27 +99,37 @@ def parse_sta(text, corner):
 
 
 def parse_inputs(text, corner):
-    """Worst setup and hold slack from each data input of one OpenSTA log, in ns."""
-    slacks = {}
+    """Worst setup and hold margin from each data input of one OpenSTA log, in ns.
+
+    A setup path into a latch that borrows time reports a slack of zero or
+    less; its margin is that slack plus the borrow it still has left.
+    """
+    blocks = {}
     port = None
     for line in text.splitlines():
         header = INPUT_HEADER.match(line)
         if header:
             port = header.groups()
-            if port in slacks:
+            if port in blocks:
                 raise FlowError(f"{corner}: input {port[0]} {port[1]} reported twice")
-            continue
-        endpoint = ENDPOINT.match(line)
-        if port and endpoint:
-            slacks[port] = float(endpoint.group(1))
-            port = None
-        elif port and line.strip().startswith("No paths"):
-            raise FlowError(f"{corner}: no {port[1]} path from input {port[0]}")
+            blocks[port] = []
+        elif port:
+            blocks[port].append(line)
+    margins = {}
+    for (name, delay), lines in blocks.items():
+        slacks = [float(match.group(1)) for match in map(PATH_SLACK.match, lines) if match]
+        if len(slacks) != 1:
+            raise FlowError(f"{corner}: {len(slacks)} slack lines for input {name} {delay}")
+        borrow = dict(match.groups() for match in map(BORROW.match, lines) if match)
+        if borrow and set(borrow) != {"max", "actual"}:
+            raise FlowError(f"{corner}: partial time borrowing for input {name} {delay}")
+        margins[(name, delay)] = slacks[0] + (float(borrow["max"]) - float(borrow["actual"])
+                                              if borrow else 0.0)
     missing = [f"{name} {delay}" for name in INPUT_PORTS for delay in ("max", "min")
-               if (name, delay) not in slacks]
+               if (name, delay) not in margins]
     if missing:
         raise FlowError(f"{corner}: no slack for input " + ", ".join(missing))
-    return {name: (slacks[(name, "max")], slacks[(name, "min")]) for name in INPUT_PORTS}
+    return {name: (margins[(name, "max")], margins[(name, "min")]) for name in INPUT_PORTS}
 
 
 def input_times(slacks, setup_ns, hold_ns):

@@ -17,10 +17,12 @@ report_check_types -max_slew -max_capacitance -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
-# Print the worst setup and hold slack of each data input
+# Print the worst setup and hold path of each data input
+# A path into a data latch borrows time, and its margin to the closing edge
+# is the time it could still borrow.
 foreach port [get_ports {cs we sleep addr[*] din[*]}] {
   foreach delay {max min} {
     puts "input [get_full_name $port] $delay"
-    report_checks -from $port -path_delay $delay -format end -digits 4
+    report_checks -from $port -path_delay $delay -format full -digits 4
   }
 }

@@ -47,7 +47,8 @@ module sram_sequencer (
   logic clk_d;
   logic clk_d2;
   logic clk_any;
-  logic data_clk;
+  logic [15:0] din_stage1;
+  logic [15:0] din_stage2;
   logic [15:0] din_delayed;
   logic precharge_enable;
   logic wl_gate;
@@ -60,14 +61,14 @@ module sram_sequencer (
   sky130_fd_sc_hd__clkbuf_16 clock_buffer (.A(clk), .X(clk_buf));
 
   // Delay control inputs
-  // One delay gate on each control input matches the clock buffer's
+  // One delay cell on each control input outlasts the clock buffer's
   // insertion delay, so the SoC may change the inputs at the clk edge.
-  sky130_fd_sc_hd__dlygate4sd1_1 cs_input_delay    (.A(cs),    .X(cs_in));
-  sky130_fd_sc_hd__dlygate4sd1_1 we_input_delay    (.A(we),    .X(we_in));
-  sky130_fd_sc_hd__dlygate4sd1_1 sleep_input_delay (.A(sleep), .X(sleep_in));
+  sky130_fd_sc_hd__dlymetal6s6s_1 cs_input_delay    (.A(cs),    .X(cs_in));
+  sky130_fd_sc_hd__dlymetal6s6s_1 we_input_delay    (.A(we),    .X(we_in));
+  sky130_fd_sc_hd__dlymetal6s6s_1 sleep_input_delay (.A(sleep), .X(sleep_in));
 
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_input_delays
-    sky130_fd_sc_hd__dlygate4sd1_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
+    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
   end
 
   // Reset synchronizer
@@ -169,24 +170,25 @@ module sram_sequencer (
   // reaches pre_n at the next cycle and never cuts a pulse. Reset enters
   // through D and not as a clear, so a reset during a write lets wen fall
   // before the precharge returns.
-  sky130_fd_sc_hd__or2_1 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
+  sky130_fd_sc_hd__or2_4 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
   sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
 
-  // Register write data
-  // The data flops are clocked only at an edge that starts a write, so
-  // din_q holds from one write to the next. Their clock arrives through the
-  // clock buffer and the clock gate, up to 0.8 ns after clk at the slow
-  // corner, so each din bit is delayed by about as much to give the SoC a
-  // hold of zero at the pin.
-  sky130_fd_sc_hd__dlclkp_4 data_clock_gate (.CLK(clk_buf), .GATE(access & we_in), .GCLK(data_clk));
-
+  // Latch write data
+  // The latches close at the rising edge and open only once clk_d2 has
+  // fallen, after wen, so new data never reaches a cell still being written.
+  // Each din bit passes three delay cells first, which outlast the clock
+  // buffer and clk_any at every corner, so the SoC may change din at the
+  // clk edge. The metal delay cells are used because their simulated delay
+  // follows their timing library's at the slow and fast corners.
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_input_delays
-    sky130_fd_sc_hd__dlygate4sd3_1 input_delay (.A(din[bit_index]), .X(din_delayed[bit_index]));
+    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay0 (.A(din[bit_index]),        .X(din_stage1[bit_index]));
+    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay1 (.A(din_stage1[bit_index]), .X(din_stage2[bit_index]));
+    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay2 (.A(din_stage2[bit_index]), .X(din_delayed[bit_index]));
   end
 
-  always_ff @(posedge data_clk or negedge reset_d2_n)
-    if (!reset_d2_n) din_q <= '0;
-    else             din_q <= din_delayed;
+  for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
+    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din_delayed[bit_index]), .GATE_N(clk_any), .Q(din_q[bit_index]));
+  end
 
   // Gate access strobes
   sky130_fd_sc_hd__and2_1 wl_and    (.A(clk_d), .B(active),       .X(wl_gate));

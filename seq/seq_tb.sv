@@ -109,7 +109,6 @@ module seq_tb;
       end
       if (m_write) begin
         memory[addr] = din;
-        m_din_q = din;
         writes++;
       end
       if (m_read) begin
@@ -118,6 +117,7 @@ module seq_tb;
         reads++;
       end
     end
+    m_din_q = din;
   end
 
   always @(negedge rst_n) begin
@@ -126,7 +126,6 @@ module seq_tb;
     m_read = 1'b0;
     m_pd_a = 4'b0001;
     m_pd_b = 4'b0001;
-    m_din_q = 16'd0;
   end
 
   // Watch for unknown sequencer outputs
@@ -343,8 +342,8 @@ module seq_tb;
     if (pd_a !== m_pd_a || pd_b !== m_pd_b)
       fail($sformatf("pd lines %b %b, expected %b %b", pd_a, pd_b, m_pd_a, m_pd_b));
     checks++;
-    // The data flops take din only at the edge of a write
-    if (din_q !== m_din_q)
+    // The data latches follow din while the clock is low
+    if (din_q !== m_din_q && !(clk === 1'b0 && din_q === din))
       fail($sformatf("din_q %h, expected %h", din_q, m_din_q));
     if (ready === 1'b1) expect_bit(sleep_q, 1'b0, "sleep_q while ready");
   endtask

@@ -131,12 +131,18 @@ def test_resized_hand_cell_fails(tmp_path):
     assert seq_flow.check_hand_cells(synthesised, routed) == 1
 
 
-def input_block(name, delay, slack):
-    return (f"input {name} {delay}\nmax_delay/setup group clk\n\n"
-            "                                      Required    Actual\n"
-            "Endpoint                                 Delay     Delay     Slack\n"
-            "------------------------------------------------------------------\n"
-            f"flop/D (sky130_fd_sc_hd__dfrtp_1)   10.0673    9.1796    {slack} (MET)\n\n")
+def input_block(name, delay, slack, borrow=None):
+    text = (f"input {name} {delay}\nStartpoint: {name} (input port clocked by clk)\n"
+            "            10.0673   data required time\n"
+            "            -9.1796   data arrival time\n"
+            "-----------------------------------------------------------\n"
+            f"             {slack}   slack (MET)\n\n")
+    if borrow:
+        text += ("Time Borrowing Information\n--------------------------------------------\n"
+                 f"max time borrow                         {borrow[0]}\n"
+                 f"actual time borrow                      {borrow[1]}\n"
+                 "--------------------------------------------\n\n")
+    return text
 
 
 def input_log(setup=0.4, hold=0.1, skip=None):
@@ -159,7 +165,23 @@ def test_input_without_report_fails():
 
 def test_input_without_path_fails():
     text = input_log().replace(input_block("cs", "max", 0.4), "input cs max\nNo paths found.\n")
-    with pytest.raises(seq_flow.FlowError, match="no max path from input cs"):
+    with pytest.raises(seq_flow.FlowError, match="0 slack lines for input cs max"):
+        seq_flow.parse_inputs(text, "slow")
+
+
+def test_latch_margin_adds_the_borrow_left():
+    text = input_log().replace(input_block("din[3]", "max", 0.4),
+                               input_block("din[3]", "max", "0.0000", borrow=("4.5350", "4.0000")))
+    slacks = seq_flow.parse_inputs(text, "slow")
+    assert slacks["din[3]"] == pytest.approx((0.535, 0.1))
+    assert seq_flow.input_times(slacks, 2.5, 0.0)["din[3]"] == pytest.approx((1.965, -0.1))
+
+
+def test_partial_borrow_report_fails():
+    text = input_log().replace(input_block("din[3]", "max", 0.4),
+                               input_block("din[3]", "max", "0.0000", borrow=("4.5", "4.0"))
+                               .replace("actual time borrow", "actual borrow"))
+    with pytest.raises(seq_flow.FlowError, match="partial time borrowing"):
         seq_flow.parse_inputs(text, "slow")
 
 
