@@ -178,8 +178,7 @@ module sram_sequencer (
   // fallen, after wen, so new data never reaches a cell still being written.
   // Each din bit passes three delay cells first, which outlast the clock
   // buffer and clk_any at every corner, so the SoC may change din at the
-  // clk edge. The metal delay cells are used because their simulated delay
-  // follows their timing library's at the slow and fast corners.
+  // clk edge.
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_input_delays
     sky130_fd_sc_hd__dlymetal6s6s_1 input_delay0 (.A(din[bit_index]),        .X(din_stage1[bit_index]));
     sky130_fd_sc_hd__dlymetal6s6s_1 input_delay1 (.A(din_stage1[bit_index]), .X(din_stage2[bit_index]));
