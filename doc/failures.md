@@ -330,3 +330,40 @@ needed gmin stepping too (147 s against 126 s), so the hints stay.
 BSIM4 bypass (`bypass=1`) saved another 10 percent on macro_read but moved
 split_mv by 0.2 mV and pre_margin_ns by 2 ps, so it is not used. The CI wall
 time with KLU is in the README.
+
+## Input hold of half a clock period
+
+Failure: the constraints timed every input from the falling clock edge and
+every bench changed the inputs there, so the datasheet asked the SoC for half
+a period of setup and of hold. With the inputs changing at the rising edge
+itself, OpenSTA on the routed sequencer found the data latches' hold violated
+by 0.32 ns (ff_n40C_1v95), 0.45 ns (tt_025C_1v80) and 0.69 ns
+(ss_100C_1v60), and the we and sleep flops' by about 0.05 ns. The latches
+close through the clock buffer and an or2_1 that drives all seventeen
+latches, 0.9 ns after the clk pin in simulation at ss.
+
+Fix: every data input passes hand-placed delay cells ahead of the sequencer's
+logic (one on cs, we, sleep and each address bit, three on each din bit), and
+clk_any comes from an or2_4. The constraints give a minimum input delay of
+zero and a maximum of the period less a 2.5 ns setup. rst_n is left out as
+an asynchronous input. macro_rw drives each input only from the setup time
+before its edge to the hold time after it.
+
+Two things were tried first and not kept:
+- With a zero minimum input delay the flow's hold repair stopped at the data
+  latches. Their setup paths borrow time, which the repair takes as a setup
+  violation, and it inserts no buffer on such a path. Where it could insert,
+  it hit the kept reset net and stopped with RSZ-3009, and at a hold margin of
+  0.15 ns the same happened in clock tree synthesis.
+- Write-gated flops in place of the latches gave clean timing in OpenSTA,
+  but macro_rw at ss wrote the complement of nearly every word (416 errors).
+  A dlygate4sd3_1 that the slow Liberty rates at 1.0 ns simulates at 0.37 ns
+  with the kit's models at ss, shorter than the 0.44 ns of the clock buffer
+  and the clock gate, so the flops took the next value. The flops' output
+  also reached the write drivers together with wen at ss, where the latches
+  settle din_q before the edge.
+
+The slow Liberty rates the delay cells two to three times slower than the
+kit's models simulate at ss, at 0 C and at 100 C alike (dlygate4sd3_1 1.05
+against 0.41 ns falling, dlymetal6s6s_1 0.70 against 0.41 ns), so OpenSTA's
+setup is the pessimistic side and the transistor benches set the hold margin.
