@@ -24,15 +24,18 @@ MASK = (1 << BITS) - 1
 INPUTS = (["cs", "we", "sleep", "rst_n"] + [f"addr{bit}" for bit in range(4)]
           + [f"din{bit}" for bit in range(BITS)])
 
-# The power-down, and the wake edges at the power bench's clock, so wake_ns
-# keeps the wake count of a 50 MHz clock.
+# The power-down, and the wake. The first read is requested at every edge
+# from the wake on, and the macro serves it at the first edge that finds ready
+# high, so each corner shows its own number of edges. Six requests cover the
+# slowest recovery at the fast clock with two edges to spare.
 RETENTION_SLEEP_NS = 10000.0
 RETENTION_MAX_STEP = "1u"
-WAKE_PERIOD_NS = 20.0
+WAKE_REQUESTS = 6
 
-# Edges from the wake edge to the first access, and from reset to it
-WAKE_EDGES = 4
-RESET_WAKE_EDGES = 6
+# Slow clock of the wake bench, with a short sleep from the settled state
+SLOW_PERIOD_NS = 1000.0
+SLOW_SLEEP_NS = 2000.0
+SLOW_REQUESTS = 3
 
 
 def stored_word(address):
@@ -404,7 +407,7 @@ FLOP_NODES = {
 # flop is set, because the operating point can leave an unset one between the
 # rails (read_active at 0.62 V at ss).
 IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0,
-              "read_active": 0, "sense_active": 0, "wake_count0": 0, "wake_count1": 0,
+              "read_active": 0, "sense_active": 0,
               "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
               "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
 READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
@@ -445,46 +448,48 @@ def sequencer_ic(netlist_path, state):
     return lines
 
 
-def retention_stimulus(pattern):
+def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
+                       requests=WAKE_REQUESTS):
     """Asleep from time 0, one power-down, wake, the first read and a write.
 
-    Pattern 0 is woken by sleep and pattern 1 by reset. The sleep wake waits
-    two edges asleep, so both reach their first read at the same edge.
+    Pattern 0 is woken by sleep and pattern 1 by reset. The wake and the read
+    requests run at period_ns, the write and the cell check at the fast clock.
     """
     stimulus = Stimulus(FAST_PERIOD_NS, sleep=1)
-    stimulus.pause(RETENTION_SLEEP_NS)
+    stimulus.pause(sleep_ns)
 
     def word(address):
         return stored_word(address) if pattern == 0 else ~stored_word(address) & MASK
 
     if pattern == 0:
-        # Wake by sleep sampled low, reads once ready is up
-        stimulus.idle(RESET_WAKE_EDGES - WAKE_EDGES, sleep=1, period_ns=WAKE_PERIOD_NS)
-        wake_edge = stimulus.cycle(WAKE_PERIOD_NS, sleep=0)
-        stimulus.idle(WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
+        # Wake by sleep sampled low
+        wake_edge = stimulus.cycle(period_ns, sleep=0)
         wake = ("clk", stimulus.edge_ns(wake_edge))
     else:
         # Wake by a reset asserted during sleep, held over one edge
-        stimulus.cycle(WAKE_PERIOD_NS, sleep=0, rst_n=0)
-        stimulus.idle(RESET_WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
+        stimulus.cycle(period_ns, sleep=0, rst_n=0)
         wake = ("rst_n", stimulus.change_ns(1))
 
-    # First read at the wake clock, then a write of word 1 over its
-    # complement into cells that carry their mismatch, and one idle cycle
-    # before every cell is checked
-    stimulus.read(0, word(0), period_ns=WAKE_PERIOD_NS)
+    # Request the first read until well after ready must have risen, then
+    # write word 1 over its complement into cells that carry their mismatch,
+    # and leave one idle cycle before every cell is checked
+    first = []
+    for _ in range(requests):
+        first.append(stimulus.cycle(period_ns, cs=1, we=0, addr=0))
     stimulus.write(1, ~word(1) & MASK)
     stimulus.idle(1)
-    return stimulus, {row: word(row) for row in range(ROWS)} | {1: ~word(1) & MASK}, wake
+    words = {row: word(row) for row in range(ROWS)} | {1: ~word(1) & MASK}
+    return stimulus, words, wake, [(index, 0, word(0)) for index in first]
 
 
-def macro_retention(netlist_path, pattern):
-    """One 10 us power-down from the settled sleep state: the pattern, or its complement.
+def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
+                    requests=WAKE_REQUESTS, title=None):
+    """One power-down from the settled sleep state: the pattern, or its complement.
 
     Each pattern is a deck of its own, because the node held low in the
     operating point differs between them.
     """
-    stimulus, words, wake = retention_stimulus(pattern)
+    stimulus, words, wake, first = retention_stimulus(pattern, period_ns, sleep_ns, requests)
     index = pattern + 1
     stop_ns = stimulus.stop_ns()
     sleep_end_ns = stimulus.change_ns(0) - 5.0
@@ -492,9 +497,10 @@ def macro_retention(netlist_path, pattern):
     # the wordline off and vdda back at VDD.
     check_ns = stop_ns - 1.0
 
-    nodes = save_list(["v(xdut.vdda)", "v(rst_n)"])
+    nodes = save_list(["v(xdut.vdda)", "v(rst_n)", "v(xdut.vdda_ok)", "v(xdut.wl_en)"])
     kind = "pattern, woken by sleep" if pattern == 0 else "complement, woken by reset"
-    lines = header(f"macro_retention: 10 us power-down from the settled sleep state, {kind}")
+    power_down = f"{sleep_ns / 1000:g} us power-down"
+    lines = header(title or f"macro_retention: {power_down} from the settled sleep state, {kind}")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer asleep after a completed reset"]
     lines += sequencer_ic(netlist_path, ASLEEP_STATE)
@@ -534,12 +540,18 @@ def macro_retention(netlist_path, pattern):
         f"wrdata waves_{index}.txt " + " ".join(nodes),
         f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
     ]
-    for cycle, address, word, _ in stimulus.expect:
-        lines.append(f"echo \"expect retention {index} read {stimulus.edge_ns(cycle):.4f} "
+    for cycle, address, word in first:
+        lines.append(f"echo \"expect retention {index} request {stimulus.edge_ns(cycle):.4f} "
                      f"{address} {word:04x}\"")
     lines += cell_check(index, check_ns, words)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def macro_wake_slow(netlist_path):
+    """The pattern woken by sleep at a 1 us clock after a short sleep from the settled state."""
+    return macro_retention(netlist_path, 0, SLOW_PERIOD_NS, SLOW_SLEEP_NS, SLOW_REQUESTS,
+                           "macro_wake_slow: wake by sleep and the first read at a 1 us clock")
 
 
 def main():
@@ -548,7 +560,8 @@ def main():
     for name, text in (("macro_rw", macro_rw(netlist)), ("macro_read", macro_read(netlist)),
                        ("macro_power", macro_power(netlist)),
                        ("macro_retention", macro_retention(netlist, 0)),
-                       ("macro_retention_complement", macro_retention(netlist, 1))):
+                       ("macro_retention_complement", macro_retention(netlist, 1)),
+                       ("macro_wake_slow", macro_wake_slow(netlist))):
         (here / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")
 

@@ -22,3 +22,8 @@ set_timing_derate -late 1.05
 # the latches 4 ns late. A generated clock on the gate does the same, but in
 # the flow's two-corner timing run its latency mixes the corners.
 set_disable_timing -from B -to X [get_cells clock_any_gate]
+
+# Detector output
+# vdda_ok rises once the array supply has recovered, at any time in the
+# cycle, and only the ready flop samples it.
+set_false_path -from [get_ports vdda_ok]

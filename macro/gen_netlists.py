@@ -58,15 +58,16 @@ def macro_netlist():
         f"{data_out} ready vdd vdd_array vss",
         "",
         "* sequencer on kit standard cells",
-        f"xseq clk rst_n cs we sleep {address} {data_in} {pd_a} {pd_b} wl_en "
-        f"pre_n sa_pre_n wen rd_go {data_q} sleep_q ready vdd vss sram_sequencer",
+        f"xseq clk rst_n cs we sleep vdda_ok {address} {data_in} {pd_a} {pd_b} wl_en "
+        f"pre_n sa_pre_n wen rd_go {data_q} sleep_q vdda_sense ready vdd vss sram_sequencer",
         "",
         "* row path",
         f"xdec {pd_a} {pd_b} wl_en se {wordlines} vdd vss row_decoder",
         "xsed rd_go se vdd vss se_delay",
         "",
-        "* array supply, fed from its own pin",
+        "* array supply, fed from its own pin, and the detector of its recovery",
         "xhdr vdd_array vdda sleep_q header",
+        "xdet vdd vdda vdda_sense vdda_ok vss wake_detector",
         "",
         "* columns",
     ]
@@ -93,7 +94,7 @@ def macro_netlist():
         f"* short stubs, {STUB_UM:.0f} um",
     ]
     lines += [cap(f"din_q{bit}", f"din_q{bit}", STUB_UM) for bit in range(COLUMNS)]
-    lines += [cap("rd_go", "rd_go", STUB_UM), cap("sleep_q", "sleep_q", STUB_UM)]
+    lines += [cap(net, net, STUB_UM) for net in ("rd_go", "sleep_q", "vdda_sense", "vdda_ok")]
     lines += [cap(f"dout{bit}", f"dout{bit}", STUB_UM) for bit in range(COLUMNS)]
     lines += [".ends sram16x16", ""]
     return "\n".join(lines)

@@ -166,9 +166,10 @@ def row_path_deck(header, netlist, vdd):
     lines += ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", ""]
     lines += gen_benches.drivers(stimulus, stimulus.clock_pwl()) + [""]
     lines += [
-        "* sequencer, row decoder and se_delay as in the macro",
-        f"xseq clk rst_n cs we sleep {address} {data_in} {pd_a} {pd_b} wl_en pre_n sa_pre_n "
-        f"wen rd_go {data_q} sleep_q ready vdd 0 sram_sequencer",
+        "* sequencer, row decoder and se_delay as in the macro; the sequencer",
+        "* starts ready, which disables the detector, so vdda_ok is tied low",
+        f"xseq clk rst_n cs we sleep 0 {address} {data_in} {pd_a} {pd_b} wl_en pre_n sa_pre_n "
+        f"wen rd_go {data_q} sleep_q vdda_sense ready vdd 0 sram_sequencer",
         f"xdec {pd_a} {pd_b} wl_en se {wordlines} vdd 0 row_decoder",
         "xsed rd_go se vdd 0 se_delay",
         "",

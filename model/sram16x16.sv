@@ -17,12 +17,15 @@ module sram16x16_array #(
   parameter real SPLIT_REF_MV  = 200.0,  // split at which T_RESOLVE_NS holds
   parameter real T_RESOLVE_NS  = 0.3,    // se to latch decision at SPLIT_REF_MV
   parameter real TAU_SA_NS     = 0.05,   // latch regeneration time constant
-  parameter real T_DOUT_NS     = 0.3     // latch decision to dout at half swing
+  parameter real T_DOUT_NS     = 0.3,    // latch decision to dout at half swing
+  parameter real T_RECOVER_NS  = 1.0,    // sleep_q falling to vdda at the detector's trip level
+  parameter real T_DETECT_NS   = 6.0     // vdda_sense rising to vdda_ok, vdda already recovered
 ) (
   input  logic [3:0]  pd_a, pd_b,
-  input  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q,
+  input  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q, vdda_sense,
   input  logic [15:0] din_q,
-  output logic [15:0] dout
+  output logic [15:0] dout,
+  output logic        vdda_ok
 );
 
   logic [15:0] memory [16];
@@ -37,6 +40,9 @@ module sram16x16_array #(
   real         margin_mv;
   real         resolve_ns;
   logic [15:0] data;
+
+  logic        recovered;
+  logic        detector_settled;
 
   initial dout = 'x;
 
@@ -70,14 +76,23 @@ module sram16x16_array #(
   assign #(T_CLK_WL_NS) wl_drive = wl_en;
   assign #(T_CLK_RDGO_NS + T_SE_DELAY_NS) se = rd_go;
 
+  // Recover the array supply and detect it
+  // vdda counts as low from the moment sleep_q rises, so an access in the
+  // wake before the supply is back is always caught. The detector's bias
+  // settles after vdda_sense rises, and vdda_ok falls at once with it.
+  assign #(T_RECOVER_NS, 0.0) recovered = (sleep_q === 1'b0);
+  assign #(T_DETECT_NS, 0.0) detector_settled = (vdda_sense === 1'b1);
+  assign #(0.3) vdda_ok = detector_settled & recovered;
+
   // Cut the wordline with se
   assign wordline = wl_drive & ~se;
 
   // Flag a bitline collision
   // A wordline enable that rises before the precharge is released, or an
-  // access in sleep, leaves the bitlines fought over.
+  // access in sleep or before the array supply has recovered, leaves the
+  // bitlines fought over or the cells unsafe to read.
   always @(posedge wl_en) begin
-    collision = (pre_n !== 1'b1) || (sleep_q !== 1'b0);
+    collision = (pre_n !== 1'b1) || (sleep_q !== 1'b0) || (recovered !== 1'b1);
     wordline_rose = 1'b0;
   end
 
@@ -85,7 +100,7 @@ module sram16x16_array #(
     rows = decode(pd_a, pd_b);
     wordline_ns = $realtime;
     wordline_rose = 1'b1;
-    if (pre_n !== 1'b1 || sleep_q !== 1'b0) collision = 1'b1;
+    if (pre_n !== 1'b1 || sleep_q !== 1'b0 || recovered !== 1'b1) collision = 1'b1;
   end
 
   always @(negedge pre_n) if (wordline) collision = 1'b1;
@@ -125,7 +140,9 @@ module sram16x16 #(
   parameter real SPLIT_REF_MV  = 200.0,
   parameter real T_RESOLVE_NS  = 0.3,
   parameter real TAU_SA_NS     = 0.05,
-  parameter real T_DOUT_NS     = 0.3
+  parameter real T_DOUT_NS     = 0.3,
+  parameter real T_RECOVER_NS  = 1.0,
+  parameter real T_DETECT_NS   = 6.0
 ) (
   input  logic        clk, rst_n, cs, we, sleep,
   input  logic [3:0]  addr,
@@ -135,21 +152,22 @@ module sram16x16 #(
 );
 
   logic [3:0]  pd_a, pd_b;
-  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q;
+  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q, vdda_sense, vdda_ok;
   logic [15:0] din_q;
 
   sram_sequencer sequencer (
-    .clk, .rst_n, .cs, .we, .sleep, .addr, .din,
-    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .din_q, .sleep_q, .ready
+    .clk, .rst_n, .cs, .we, .sleep, .vdda_ok, .addr, .din,
+    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .din_q, .sleep_q, .vdda_sense, .ready
   );
 
   sram16x16_array #(
     .T_CLK_WL_NS(T_CLK_WL_NS), .T_CLK_RDGO_NS(T_CLK_RDGO_NS), .T_SE_DELAY_NS(T_SE_DELAY_NS),
     .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF), .OFFSET_MV(OFFSET_MV),
     .SPLIT_REF_MV(SPLIT_REF_MV), .T_RESOLVE_NS(T_RESOLVE_NS), .TAU_SA_NS(TAU_SA_NS),
-    .T_DOUT_NS(T_DOUT_NS)
+    .T_DOUT_NS(T_DOUT_NS), .T_RECOVER_NS(T_RECOVER_NS), .T_DETECT_NS(T_DETECT_NS)
   ) array (
-    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .sleep_q, .din_q, .dout
+    .pd_a, .pd_b, .wl_en, .pre_n, .sa_pre_n, .wen, .rd_go, .sleep_q, .vdda_sense, .din_q, .dout,
+    .vdda_ok
   );
 
 endmodule

@@ -6,6 +6,7 @@ module sram_sequencer (
   input  logic        cs,
   input  logic        we,
   input  logic        sleep,
+  input  logic        vdda_ok,
   input  logic [3:0]  addr,
   input  logic [15:0] din,
   output logic [3:0]  pd_a,
@@ -17,11 +18,9 @@ module sram_sequencer (
   output logic        rd_go,
   output logic [15:0] din_q,
   output logic        sleep_q,
+  output logic        vdda_sense,
   output logic        ready
 );
-
-  localparam int WAKE_CYCLES = 4;
-  localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
 
   logic clk_buf;
   logic reset_n;
@@ -37,7 +36,6 @@ module sram_sequencer (
   logic [3:0] pd_b_next;
   logic asleep;
   logic awake;
-  logic [COUNT_BITS-1:0] wake_count;
   logic [2:0] early_chain;
   logic [3:0] late_chain;
   logic clk_d;
@@ -112,27 +110,28 @@ module sram_sequencer (
 
   // Sleep and wake control
   // Sleep is taken only at an edge that starts no access. The clock may stop
-  // only after ready has fallen in response to sleep, at either level.
+  // only after ready has fallen in response to sleep, at either level. After
+  // a wake or a reset, ready rises at the first edge that finds vdda_ok high.
+  // vdda_ok is asynchronous and reaches this flop alone, which has a whole
+  // clock period to settle before anything samples ready.
   always_ff @(posedge clk_buf or negedge reset_n)
     if (!reset_n) begin
-      asleep     <= 1'b0;
-      ready      <= 1'b0;
-      wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
+      asleep <= 1'b0;
+      ready  <= 1'b0;
     end else if (asleep) begin
-      if (!sleep) begin
-        asleep     <= 1'b0;
-        wake_count <= COUNT_BITS'(WAKE_CYCLES - 1);
-      end
+      if (!sleep) asleep <= 1'b0;
     end else if (sleep && !access) begin
       asleep <= 1'b1;
       ready  <= 1'b0;
     end else if (!ready) begin
-      if (wake_count == '0) ready <= 1'b1;
-      else                  wake_count <= wake_count - 1'b1;
+      ready <= vdda_ok;
     end
 
   sky130_fd_sc_hd__buf_12 sleep_driver (.A(asleep), .X(sleep_q));
   assign awake = ~asleep;
+
+  // Enable the vdda detector while awake and not ready
+  sky130_fd_sc_hd__nor2_1 detector_enable (.A(asleep), .B(ready), .Y(vdda_sense));
 
   // Delay wordline edge
   // clk_d must rise after the predecode flops and pre_n have settled.

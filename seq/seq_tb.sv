@@ -4,8 +4,11 @@
 
 module seq_tb;
 
-  localparam int WAKE_CYCLES = 4;
   localparam int SYNC_EDGES = 2;
+  localparam int SLEEP_HOLD_EDGES = 8;
+  localparam real APERTURE_NS = 0.5;
+  localparam real T_RECOVER_SS_NS = 1.0;
+  localparam real T_DETECT_SS_NS = 20.0;
   localparam real LOW_SAMPLE_NS = 0.2;
   localparam int SEED = 32'h5eed_0016;
   localparam int MAX_PRINTED = 200;
@@ -28,24 +31,31 @@ module seq_tb;
   wire rd_go;
   wire [15:0] din_q;
   wire sleep_q;
+  wire vdda_sense;
+  wire vdda_ok;
   wire ready;
   wire [15:0] dout;
 
   sram_sequencer sequencer (
-    .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .sleep(sleep), .addr(addr), .din(din),
-    .pd_a(pd_a), .pd_b(pd_b), .wl_en(wl_en), .pre_n(pre_n), .sa_pre_n(sa_pre_n), .wen(wen),
-    .rd_go(rd_go), .din_q(din_q), .sleep_q(sleep_q), .ready(ready)
+    .clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .sleep(sleep), .vdda_ok(vdda_ok), .addr(addr),
+    .din(din), .pd_a(pd_a), .pd_b(pd_b), .wl_en(wl_en), .pre_n(pre_n), .sa_pre_n(sa_pre_n),
+    .wen(wen), .rd_go(rd_go), .din_q(din_q), .sleep_q(sleep_q), .vdda_sense(vdda_sense),
+    .ready(ready)
   );
 
   // The timed netlist already delays wl_en and rd_go from the clock pin, so
   // the array counts only its own delays from them: wl_en to the wordline at
   // 90 % and rd_go to se, as macro_read and the model bench measure them at tt
-  // on the extracted column (0.27 ns and 0.47 ns).
+  // on the extracted column (0.27 ns and 0.47 ns). The wake takes the
+  // slowest corner's recovery and detector delay (ss), so that at the fast
+  // clocks ready waits several edges for vdda_ok.
   sram16x16_array #(
-    .T_CLK_WL_NS(0.27), .T_CLK_RDGO_NS(0.0), .T_SE_DELAY_NS(0.47)
+    .T_CLK_WL_NS(0.27), .T_CLK_RDGO_NS(0.0), .T_SE_DELAY_NS(0.47),
+    .T_RECOVER_NS(T_RECOVER_SS_NS), .T_DETECT_NS(T_DETECT_SS_NS)
   ) array (
     .pd_a(pd_a), .pd_b(pd_b), .wl_en(wl_en), .pre_n(pre_n), .sa_pre_n(sa_pre_n), .wen(wen),
-    .rd_go(rd_go), .sleep_q(sleep_q), .din_q(din_q), .dout(dout)
+    .rd_go(rd_go), .sleep_q(sleep_q), .vdda_sense(vdda_sense), .din_q(din_q), .dout(dout),
+    .vdda_ok(vdda_ok)
   );
 
   // Sense enable and the selected wordline inside the array model
@@ -311,6 +321,83 @@ module seq_tb;
     if (checking && rst_n === 1'b1 && $realtime - clk_rise > 3.0)
       fail("sleep_q changes away from a clock edge");
 
+  // Check the wake
+  // ready must rise at the first edge that finds vdda_ok high and, after a
+  // reset, the synchronizer released. An edge within APERTURE_NS of the rise
+  // of vdda_ok, or within 1 ns of the release of rst_n, may miss it.
+  int edge_index = 0;
+  real edge_times [$];
+  int ok_index = -1;
+  real ok_time = 0.0;
+  int release_index = -1;
+  real release_time = 0.0;
+  logic reset_since_ready = 1'b0;
+  int max_ok_edges = 0;
+  int max_release_edges = 0;
+
+  always @(posedge clk) begin
+    edge_index++;
+    edge_times.push_back($realtime);
+  end
+
+  always @(posedge vdda_ok) begin
+    ok_index = edge_index;
+    ok_time = $realtime;
+  end
+
+  always @(negedge rst_n) reset_since_ready = 1'b1;
+
+  always @(posedge rst_n) begin
+    release_index = edge_index;
+    release_time = $realtime;
+  end
+
+  function automatic real edge_time(input int index);
+    return (index >= 1 && index <= edge_times.size()) ? edge_times[index - 1] : 1.0e12;
+  endfunction
+
+  always @(posedge ready) begin
+    int low;
+    int high;
+    logic after_release;
+    if (checking) begin
+      checks++;
+      if (vdda_ok !== 1'b1 || ok_index < 0) begin
+        fail("ready rose without a new rise of vdda_ok");
+      end else begin
+        low = ok_index + 1;
+        high = edge_time(ok_index + 1) - ok_time < APERTURE_NS ? low + 1 : low;
+        after_release = reset_since_ready && release_index + SYNC_EDGES + 1 > low;
+        if (after_release) begin
+          low = release_index + SYNC_EDGES + 1;
+          high = low;
+          if (release_time - edge_time(release_index) < 1.0) low--;
+          if (edge_time(release_index + 1) - release_time < 1.0) high++;
+        end
+        if (edge_index < low || edge_index > high)
+          fail($sformatf("ready rose at edge %0d, %0d edges after vdda_ok, expected edge %0d to %0d",
+                         edge_index, edge_index - ok_index, low, high));
+        if (after_release) begin
+          if (edge_index - release_index > max_release_edges)
+            max_release_edges = edge_index - release_index;
+        end else if (edge_index - ok_index > max_ok_edges) begin
+          max_ok_edges = edge_index - ok_index;
+        end
+        $display("  ready at edge %0d after vdda_ok, %0.1f ns after it", edge_index - ok_index,
+                 $realtime - ok_time);
+      end
+    end
+    ok_index = -1;
+    reset_since_ready = 1'b0;
+  end
+
+  // Check that no access starts before the array supply has recovered
+  always @(posedge wl_en)
+    if (checking) begin
+      checks++;
+      if (array.recovered !== 1'b1) fail("wl_en rose before the array supply recovered");
+    end
+
   // Sample a cycle in both phases
   logic high_wen = 1'b0;
 
@@ -346,6 +433,7 @@ module seq_tb;
     if (din_q !== m_din_q && !(clk === 1'b0 && din_q === din))
       fail($sformatf("din_q %h, expected %h", din_q, m_din_q));
     if (ready === 1'b1) expect_bit(sleep_q, 1'b0, "sleep_q while ready");
+    expect_bit(vdda_sense, !sleep_q && !ready, "vdda_sense");
   endtask
 
   // Run one clock cycle
@@ -399,12 +487,12 @@ module seq_tb;
     end
   endtask
 
-  task automatic expect_edges(input int edges, input int low, input int high, input string what);
+  task automatic expect_ready(input int edges, input string what);
     checks++;
-    if (edges < low || edges > high)
-      fail($sformatf("ready rose %0d edges after %0s, expected %0d to %0d", edges, what, low, high));
+    if (ready !== 1'b1)
+      fail($sformatf("ready still low %0d edges after %0s", edges, what));
     else
-      $display("  ready %0d edges after %0s", edges, what);
+      $display("  ready at edge %0d after %0s", edges, what);
   endtask
 
   // Generate fixed-seed random accesses
@@ -429,8 +517,6 @@ module seq_tb;
   task automatic reset_at(input real assert_phase, input real offset, input logic hold_sleep,
                           input int access);
     int edges;
-    int early;
-    int late;
     $display("  reset asserted %0.2f of the period after an edge, released %0.3f ns from an edge",
              assert_phase, offset);
     cs = access != 0;
@@ -470,22 +556,15 @@ module seq_tb;
     #(period / 4);
 
     // Count edges after release
-    // The edge next to the release counts only if it follows the release,
-    // and within 1 ns of the edge the synchronizer may take either edge.
+    // The edge next to the release counts only if it follows the release.
     if (hold_sleep) begin
-      idle(SYNC_EDGES + WAKE_CYCLES + 2);
+      idle(SLEEP_HOLD_EDGES);
       expect_bit(sleep_q, 1'b1, "sleep_q with sleep held through reset");
       expect_bit(ready, 1'b0, "ready with sleep held through reset");
     end else begin
       wait_ready(edges, 20);
       if (offset < 0.0) edges++;
-      early = SYNC_EDGES + WAKE_CYCLES;
-      late = early;
-      if (offset > -1.0 && offset < 1.0) begin
-        early--;
-        late++;
-      end
-      expect_edges(edges, early, late, "reset release");
+      expect_ready(edges, "reset release");
     end
   endtask
 
@@ -526,7 +605,7 @@ module seq_tb;
     expect_bit(sleep_q, 1'b0, "sleep_q after the wake edge");
     expect_bit(ready, 1'b0, "ready after the wake edge");
     wait_ready(edges, 20);
-    expect_edges(edges, WAKE_CYCLES, WAKE_CYCLES, "the wake edge");
+    expect_ready(edges, "the wake edge");
     read_all;
   endtask
 
@@ -601,7 +680,7 @@ module seq_tb;
     idle(3);
     #3 rst_n = 1'b1;
     wait_ready(edges, 20);
-    expect_edges(edges, SYNC_EDGES + WAKE_CYCLES, SYNC_EDGES + WAKE_CYCLES, "the first reset");
+    expect_ready(edges, "the first reset");
 
     // Accesses at both clock periods
     for (int pass = 0; pass < 2; pass++) begin
@@ -620,6 +699,18 @@ module seq_tb;
     read_word(4'd6);
     write_word(4'd8, 16'h0f0f);
     idle(1);
+    read_word(4'd8);
+
+    // Wake and reset wake at a 1 us clock, where the supply recovers well
+    // within the first period
+    period = 1000.0;
+    start_case("wake at a slow clock");
+    sleep_with_write(1, 5000.0);
+    wake;
+    start_case("reset during sleep at a slow clock");
+    sleep_with_write(0, 0.0);
+    idle(1);
+    reset_at(0.6, -100.0, 1'b0, 0);
     read_word(4'd8);
 
     // Reset release at offsets from the edge
@@ -680,13 +771,13 @@ module seq_tb;
       idle(2);
       wake;
 
-      start_case("sleep requested during the wake count");
+      start_case("sleep requested during the wake");
       sleep_with_write(0, 0.0);
       cycle(1'b0, 1'b0, 1'b0, 4'd0, 16'd0);
       expect_bit(sleep_q, 1'b0, "sleep_q after wake");
       cycle(1'b1, 1'b0, 1'b1, 4'd0, 16'd0);
-      expect_bit(sleep_q, 1'b1, "sleep_q when sleep returns during the count");
-      expect_bit(ready, 1'b0, "ready when sleep returns during the count");
+      expect_bit(sleep_q, 1'b1, "sleep_q when sleep returns during the wake");
+      expect_bit(ready, 1'b0, "ready when sleep returns during the wake");
       idle(2);
       wake;
 
@@ -700,7 +791,7 @@ module seq_tb;
       #(period / 2);
       expect_bit(ready, 1'b0, "ready after reset release in sleep");
       wait_ready(edges, 20);
-      expect_edges(edges, SYNC_EDGES + WAKE_CYCLES, SYNC_EDGES + WAKE_CYCLES, "reset in sleep");
+      expect_ready(edges, "reset in sleep");
       read_all;
 
       start_case("reset during sleep, clock running");
@@ -725,6 +816,8 @@ module seq_tb;
     $display("margin wordline_fall_to_pre_ns = %0.3f", min_pre_return);
     $display("margin se_fall_to_sa_pre_ns = %0.3f", min_sa_return);
     $display("margin rd_go_lead_ns = %0.3f", max_rd_lead);
+    $display("margin ready_edge_after_vdda_ok = %0d", max_ok_edges);
+    $display("margin ready_edge_after_release = %0d", max_release_edges);
     $display("summary failures = %0d unknown_outputs = %0d", failures, unknown_outputs);
     $finish;
   end

@@ -206,10 +206,14 @@ ARRAY_BENCH = """
 `timescale 1ns / 1ps
 module array_tb;
   logic [3:0] pd_a = 4'b0001, pd_b = 4'b0001;
-  logic wl_en = 0, pre_n = 0, sa_pre_n = 0, wen = 0, rd_go = 0, sleep_q = 0;
+  logic wl_en = 0, pre_n = 0, sa_pre_n = 0, wen = 0, rd_go = 0, sleep_q = 0, vdda_sense = 0;
   logic [15:0] din_q = 16'ha5c3;
   logic [15:0] dout;
-  sram16x16_array #(.OFFSET_MV(@OFFSET@)) dut (.*);
+  logic vdda_ok;
+  real sense_time;
+  sram16x16_array #(.OFFSET_MV(@OFFSET@), .T_RECOVER_NS(2.0), .T_DETECT_NS(8.0)) dut (.*);
+
+  always @(posedge vdda_ok) $display("ok delay %0.3f", $realtime - sense_time);
 
   task automatic access(input logic write, input logic late_precharge);
     if (!late_precharge) pre_n = 1;
@@ -223,6 +227,7 @@ module array_tb;
   endtask
 
   initial begin
+    #5;
     access(1, 0);
     access(0, 0);
     $display("read %h", dout);
@@ -235,6 +240,18 @@ module array_tb;
     $display("after glitch %h", dout);
     access(0, 1);
     $display("late precharge %h", dout);
+
+    // Wake: sense with the supply still down, then a read before it is back
+    access(0, 0);
+    sleep_q = 1; #20;
+    vdda_sense = 1; sense_time = $realtime; #20;
+    $display("ok asleep %b", vdda_ok);
+    vdda_sense = 0; #1;
+    sleep_q = 0; vdda_sense = 1; sense_time = $realtime;
+    access(0, 0);
+    $display("early wake %h", dout);
+    #10 vdda_sense = 0; #1;
+    $display("ok disabled %b", vdda_ok);
     $finish;
   end
 endmodule
@@ -271,6 +288,18 @@ def test_array_ignores_a_strobe_glitch(tmp_path):
 
 def test_array_late_precharge_reads_unknown(tmp_path):
     assert run_array_bench(tmp_path, 1.0)["late precharge"] == "xxxx"
+
+
+def test_array_reads_unknown_before_the_supply_recovers(tmp_path):
+    assert run_array_bench(tmp_path, 1.0)["early wake"] == "xxxx"
+
+
+def test_detector_waits_for_supply_and_settling(tmp_path):
+    # Recovery 2 ns and settling 8 ns from the same moment, then 0.3 ns to the output
+    results = run_array_bench(tmp_path, 1.0)
+    assert results["ok asleep"] == "0"
+    assert float(results["ok delay"]) == pytest.approx(8.3, abs=1e-3)
+    assert results["ok disabled"] == "0"
 
 
 def test_array_split_below_offset_reads_unknown(tmp_path):

@@ -26,18 +26,31 @@ def figures(result):
     return values
 
 
-def test_clean_run_gives_both_wake_times():
+def test_clean_run_gives_both_wakes():
     result = run(CASES / "retention_clean")
     assert result.returncode == 0, result.stderr
     values = figures(result)
     assert values["errors"] == [0]
-    assert values["wake_ns"] == pytest.approx([3.0, 8.5], abs=0.01)
+    assert values["wake_ns"] == pytest.approx([33.0, 38.5], abs=0.01)
+    assert values["wake_edges"] == [3, 4]
+    assert values["recovery_ns"] == pytest.approx([13.0, 7.0], abs=0.01)
+    assert values["recovered_edges"] == [2, 4]
+    assert values["access_gap_mv"] == pytest.approx([100.0, 100.0], abs=0.5)
 
 
 def test_latest_bit_found_in_either_order():
     result = run(CASES / "retention_swapped")
     assert result.returncode == 0, result.stderr
-    assert figures(result)["wake_ns"] == pytest.approx([3.0, 8.5], abs=0.01)
+    assert figures(result)["wake_ns"] == pytest.approx([33.0, 38.5], abs=0.01)
+
+
+def test_served_edge_follows_ready():
+    result = run(CASES / "retention_ready_moved")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["wake_ns"] == pytest.approx([43.0, 28.5], abs=0.01)
+    assert values["wake_edges"] == [4, 3]
+    assert values["recovered_edges"] == [3, 3]
 
 
 def test_wrong_bit_after_reset_wake_counts_one_error():
@@ -46,11 +59,32 @@ def test_wrong_bit_after_reset_wake_counts_one_error():
     assert figures(result)["errors"] == [1]
 
 
+def test_access_before_ready_counts_one_error():
+    result = run(CASES / "retention_early_access")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["errors"] == [1]
+    assert "before the first served edge" in result.stderr
+
+
 def test_missing_edge_gives_no_value():
     result = run(CASES / "retention_missing_edge")
     assert result.returncode != 0
     assert "wake_ns" not in result.stdout
     assert "no edge" in result.stderr
+
+
+def test_ready_never_rising_gives_no_value():
+    result = run(CASES / "retention_never_ready")
+    assert result.returncode != 0
+    assert "wake_ns" not in result.stdout
+    assert "ready stays low" in result.stderr
+
+
+def test_detector_never_rising_gives_no_value():
+    result = run(CASES / "retention_no_detector")
+    assert result.returncode != 0
+    assert "recovery_ns" not in result.stdout
+    assert "vdda_ok" in result.stderr
 
 
 def test_missing_second_waves_fail(tmp_path):
@@ -79,6 +113,30 @@ def test_garbled_schedule_line_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "unparsed" in result.stderr
+
+
+def test_requests_of_two_words_fail(tmp_path):
+    for name in ("waves_1.txt", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    text = (CASES / "retention_clean" / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("request 30.0000 0 a5c3", "request 30.0000 1 a5c3", 1))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "more than one word" in result.stderr
+
+
+def test_missing_waves_column_fails(tmp_path):
+    for name in ("run.log", "waves_2.txt"):
+        shutil.copy(CASES / "retention_clean" / name, tmp_path)
+    lines = (CASES / "retention_clean" / "waves_1.txt").read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("v(xdut.vdda_ok)")
+    kept = ["\n".join(" ".join(field for index, field in enumerate(line.split()) if index != drop)
+                      for line in lines)]
+    (tmp_path / "waves_1.txt").write_text(kept[0] + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "xdut.vdda_ok" in result.stderr
 
 
 def test_doubled_supply_fails():

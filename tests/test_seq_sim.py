@@ -15,6 +15,7 @@ from run_seq_sim import BenchError, icarus_sdf, parse_log, plain_names, shared_p
 
 CASES = ROOT / "tests" / "cases" / "seq_logs"
 BUG_PATCH = ROOT / "tests" / "seq" / "pre_after_wl.patch"
+WAKE_PATCH = ROOT / "tests" / "seq" / "ready_before_ok.patch"
 
 
 def progress(message):
@@ -179,6 +180,16 @@ def test_bench_catches_precharge_after_wordline(tmp_path):
     log = (tmp_path / "bench" / "bench.log").read_text()
     progress(f"failures = {figures['failures']} under the patch")
     assert "wl_en rose with pre_n low" in log
+    assert figures["failures"] > 0
+
+
+def test_bench_catches_ready_before_the_array_recovers(tmp_path):
+    require_model()
+    netlist = synthesise_with_patch(WAKE_PATCH, tmp_path / "synth")
+    figures = run_seq_sim.run_bench(tmp_path / "bench", netlist=netlist, spef=None)
+    log = (tmp_path / "bench" / "bench.log").read_text()
+    progress(f"failures = {figures['failures']} under the patch")
+    assert "ready rose without a new rise of vdda_ok" in log
     assert figures["failures"] > 0
 
 
