@@ -487,7 +487,8 @@ def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RE
     """One power-down from the settled sleep state: the pattern, or its complement.
 
     Each pattern is a deck of its own, because the node held low in the
-    operating point differs between them.
+    operating point differs between them. The supply currents are averaged
+    only over the full power-down.
     """
     stimulus, words, wake, first = retention_stimulus(pattern, period_ns, sleep_ns, requests)
     index = pattern + 1
@@ -516,8 +517,6 @@ def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RE
     for bit in range(BITS):
         lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={level_text(1 - bit_of(first_word, bit))}")
 
-    # Average the supplies from 1 us on, when the edges of the operating
-    # point have died away, to the end of the sleep.
     lines += [
         "",
         ".control",
@@ -525,16 +524,24 @@ def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RE
         f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
         f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
         f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
-        f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
-        f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
         f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
         f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
-        f"let iret{index} = -array{index} * 1e6",
-        f"let isleep{index} = -(core{index} + array{index}) * 1e6",
         f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
         f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
-        f"echo \"iret_ua = $&iret{index}\"",
-        f"echo \"isleep_ua = $&isleep{index}\"",
+    ]
+
+    # Average the supplies from 1 us on, when the edges of the operating
+    # point have died away, to the end of the sleep.
+    if sleep_ns == RETENTION_SLEEP_NS:
+        lines += [
+            f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+            f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
+            f"let iret{index} = -array{index} * 1e6",
+            f"let isleep{index} = -(core{index} + array{index}) * 1e6",
+            f"echo \"iret_ua = $&iret{index}\"",
+            f"echo \"isleep_ua = $&isleep{index}\"",
+        ]
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata waves_{index}.txt " + " ".join(nodes),
@@ -549,9 +556,15 @@ def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RE
 
 
 def macro_wake_slow(netlist_path):
-    """The pattern woken by sleep at a 1 us clock after a short sleep from the settled state."""
-    return macro_retention(netlist_path, 0, SLOW_PERIOD_NS, SLOW_SLEEP_NS, SLOW_REQUESTS,
+    """The pattern woken by sleep at a 1 us clock after a short sleep from the settled state.
+
+    Trapezoidal integration rang on the sequencer's flops in the long clock
+    phases and raised ready with no clock edge, also with 5 ns steps, so this
+    deck integrates with Gear.
+    """
+    text = macro_retention(netlist_path, 0, SLOW_PERIOD_NS, SLOW_SLEEP_NS, SLOW_REQUESTS,
                            "macro_wake_slow: wake by sleep and the first read at a 1 us clock")
+    return text.replace("\n.control\n", "\n.options method=gear\n\n.control\n", 1)
 
 
 def main():

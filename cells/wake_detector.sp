@@ -8,7 +8,7 @@ xen_n sense_n sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * reference finger on vdd, diode-connected
 xref bias bias vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the ratio; hvt, so the sense fingers leak nothing with vdda at vdd and sense low
-xref_sink bias bias ref_foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode stacked under the reference sets 0.15 uA at ss to 4.5 uA at ff; lvt keeps the ss current and a bias settling of about 20 ns
+xref_sink bias bias ref_foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode stacked under the reference sets 0.2 uA at ss to 7 uA at ff; lvt and L = 1 let the bias settle in 16 ns at ss
 xref_on ref_foot sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch, wide so its drop stays a few mV
 xref_off bias sense vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the bias at vdd while disabled, so every finger is off
 
@@ -16,13 +16,13 @@ xref_off bias sense vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 
 * They carry the reference current once vdda is within the gate-voltage step
 * of a sixfold current ratio below vdd, so trip rises there. With sense low
 * every path from vdd and vdda is cut and ok is held low.
-xsense0 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the reference; ratio 6 sets the trip 55 to 205 mV below vdd
+xsense0 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the reference; ratio 6 sets the trip 50 to 235 mV below vdd
 xsense1 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xsense2 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xsense3 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xsense4 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xsense5 trip bias vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-xsense_sink trip bias sense_foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors the reference current
+xsense_sink trip bias sense_foot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirrors the reference current
 xsense_on sense_foot sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable switch, the same as the reference's
 xsense_off trip sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds trip low while disabled
 

@@ -19,6 +19,9 @@ REQUEST = re.compile(r"^expect retention (\d+) request (\S+) (\d+) ([0-9a-fA-F]{
 # A clock edge within this of a reference time counts as that time's own edge
 CLOCK_GUARD_S = 0.05e-9
 
+# Latest rise of ready after the clock edge that raises it
+READY_AFTER_EDGE_S = 2e-9
+
 
 def load_schedule(path):
     """Wake event and read requests of each power-down, as echoed by the deck."""
@@ -74,6 +77,20 @@ def wake_events(waves, kind, scheduled_ns, vdd):
     if len(falls) == 0:
         raise MeasureError("rst_n released without a fall before it")
     return float(near[0]), float(falls[-1])
+
+
+def check_ready_edge(waves, wake, vdd):
+    """ready's rise after the wake must follow a rising clock edge, as a flop output does."""
+    time = waves["time"]
+    rises = crossings(time, wave(waves, "ready"), vdd / 2, rising=True)
+    rises = rises[rises > wake]
+    if len(rises) == 0:
+        return
+    edges = crossings(time, wave(waves, "clk"), vdd / 2, rising=True)
+    edges = edges[edges < rises[0]]
+    if len(edges) == 0 or rises[0] - edges[-1] > READY_AFTER_EDGE_S:
+        raise MeasureError(f"ready rises at {rises[0] * 1e9:.3f} ns, not within "
+                           f"{READY_AFTER_EDGE_S * 1e9:g} ns of a rising clock edge")
 
 
 def served_request(waves, requests, vdd):
@@ -132,6 +149,7 @@ def wake_figures(waves, entry, vdd):
     time = waves["time"]
     wake, switch_on = wake_events(waves, *entry["wake"], vdd)
     requests = entry["requests"]
+    check_ready_edge(waves, wake, vdd)
     served = served_request(waves, requests, vdd)
     served_edge = clock_edge(waves, requests[served][0], vdd)
     recovered = recovery(waves, switch_on, served_edge, vdd)

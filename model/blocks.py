@@ -418,6 +418,14 @@ def offset_deck(header, netlist):
     return "\n".join([text[0], f".include {header}", f".include {netlist}", *text[1:], ""])
 
 
+def wake_detector_deck(header, netlist):
+    """benches/wake_detector.sp as it stands, with the corner's models and cells."""
+    text = (ROOT / "benches" / "wake_detector.sp").read_text().splitlines()
+    if not text or text[0].startswith("."):
+        raise BlockError("benches/wake_detector.sp does not start with a title line")
+    return "\n".join([text[0], f".include {header}", f".include {netlist}", *text[1:], ""])
+
+
 # Parameters from the block figures
 
 def model_parameters(row_path, cell, bitline, sense, offset):

@@ -371,6 +371,7 @@ def main(argv=None):
              ["resolve_ref_ns", "dout_ref_ns", "resolve_low_ns", "dout_low_ns",
               "dout_end_ref_mv", "dout_end_low_mv"]),
             ("sa_offset", blocks.offset_deck(header, netlist), ["offset_mv"]),
+            ("wake_detector", blocks.wake_detector_deck(header, netlist), ["respond_ns"]),
         ]
         figures = {}
         for name, deck, names in decks:
@@ -386,6 +387,9 @@ def main(argv=None):
                 raise BenchError(f"dout did not fall on the {name} split of the sense amplifier")
         parameters = blocks.model_parameters(figures["row_path"], figures["cell_read"],
                                              figures["bitline_cap"], sense, figures["sa_offset"])
+        parameters["T_DETECT_NS"] = figures["wake_detector"]["respond_ns"]
+        if not parameters["T_DETECT_NS"] > 0:
+            raise BenchError(f"the wake detector responds in {parameters['T_DETECT_NS']:g} ns")
         cpu["blocks"] = child_seconds() - mark
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
         progress("parameters " + ", ".join(f"{key} {value:.4g}" for key, value in parameters.items()))

@@ -18,8 +18,8 @@ module sram16x16_array #(
   parameter real T_RESOLVE_NS  = 0.3,    // se to latch decision at SPLIT_REF_MV
   parameter real TAU_SA_NS     = 0.05,   // latch regeneration time constant
   parameter real T_DOUT_NS     = 0.3,    // latch decision to dout at half swing
-  parameter real T_RECOVER_NS  = 1.0,    // sleep_q falling to vdda at the detector's trip level
-  parameter real T_DETECT_NS   = 6.0     // vdda_sense rising to vdda_ok, vdda already recovered
+  parameter real T_RECOVER_NS  = 1.8,    // wake to vdda at the detector's trip level, ss for every corner
+  parameter real T_DETECT_NS   = 4.26    // vdda_sense rising to vdda_ok, vdda already recovered
 ) (
   input  logic [3:0]  pd_a, pd_b,
   input  logic        wl_en, pre_n, sa_pre_n, wen, rd_go, sleep_q, vdda_sense,
@@ -141,8 +141,8 @@ module sram16x16 #(
   parameter real T_RESOLVE_NS  = 0.3,
   parameter real TAU_SA_NS     = 0.05,
   parameter real T_DOUT_NS     = 0.3,
-  parameter real T_RECOVER_NS  = 1.0,
-  parameter real T_DETECT_NS   = 6.0
+  parameter real T_RECOVER_NS  = 1.8,
+  parameter real T_DETECT_NS   = 4.26
 ) (
   input  logic        clk, rst_n, cs, we, sleep,
   input  logic [3:0]  addr,

@@ -7,8 +7,8 @@ module seq_tb;
   localparam int SYNC_EDGES = 2;
   localparam int SLEEP_HOLD_EDGES = 8;
   localparam real APERTURE_NS = 0.5;
-  localparam real T_RECOVER_SS_NS = 1.0;
-  localparam real T_DETECT_SS_NS = 20.0;
+  localparam real T_RECOVER_SS_NS = 1.8;
+  localparam real T_DETECT_SS_NS = 12.1;
   localparam real LOW_SAMPLE_NS = 0.2;
   localparam int SEED = 32'h5eed_0016;
   localparam int MAX_PRINTED = 200;
@@ -47,8 +47,9 @@ module seq_tb;
   // the array counts only its own delays from them: wl_en to the wordline at
   // 90 % and rd_go to se, as macro_read and the model bench measure them at tt
   // on the extracted column (0.27 ns and 0.47 ns). The wake takes the
-  // slowest corner's recovery and detector delay (ss), so that at the fast
-  // clocks ready waits several edges for vdda_ok.
+  // slowest corner's figures, vdda back at the trip level 1.8 ns after the
+  // wake edge on macro_retention and the detector's 12.1 ns on wake_detector,
+  // both at ss, so that at the fast clocks ready waits edges for vdda_ok.
   sram16x16_array #(
     .T_CLK_WL_NS(0.27), .T_CLK_RDGO_NS(0.0), .T_SE_DELAY_NS(0.47),
     .T_RECOVER_NS(T_RECOVER_SS_NS), .T_DETECT_NS(T_DETECT_SS_NS)

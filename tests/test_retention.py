@@ -80,6 +80,13 @@ def test_ready_never_rising_gives_no_value():
     assert "ready stays low" in result.stderr
 
 
+def test_ready_rising_away_from_a_clock_edge_gives_no_value():
+    result = run(CASES / "retention_ready_between_edges")
+    assert result.returncode != 0
+    assert "wake_ns" not in result.stdout
+    assert "not within 2 ns of a rising clock edge" in result.stderr
+
+
 def test_detector_never_rising_gives_no_value():
     result = run(CASES / "retention_no_detector")
     assert result.returncode != 0

@@ -17,12 +17,13 @@ SLEEP_LEVEL = 1.2
 AWAKE_LEVEL = 1.7
 
 
-def power_down(kind, word, ready_edge, ok_ns, delays, wrong=None, missing=None, early=None):
+def power_down(kind, word, ready_edge, ok_ns, delays, wrong=None, missing=None, early=None,
+               ready_delay=0.5):
     """One power-down from the wake on.
 
     A clock wake is the edge at 10 ns and the reads are requested from 20 ns,
     a reset wake releases rst_n at 4 ns and the reads are requested from
-    10 ns. ready rises just after ready_edge (never, if None), vdda_ok at
+    10 ns. ready rises ready_delay after ready_edge (never, if None), vdda_ok at
     ok_ns, and vdda reaches AWAKE_LEVEL 5 ns after the wake and stays there.
     Every served request pulses wl_en, and early adds a pulse at that edge.
     dout starts at the complement of word and takes it delays[bit] after the
@@ -37,7 +38,7 @@ def power_down(kind, word, ready_edge, ok_ns, delays, wrong=None, missing=None, 
     for edge in EDGES_NS:
         clock += [(edge, VDD), (edge + 5.0, 0.0)]
     columns = {"v(clk)": ramp_wave(0.0, clock)}
-    columns["v(ready)"] = ramp_wave(0.0, [] if ready_edge is None else [(ready_edge + 0.5, VDD)])
+    columns["v(ready)"] = ramp_wave(0.0, [] if ready_edge is None else [(ready_edge + ready_delay, VDD)])
     resets = [(RESET_FALL_NS, 0.0), (RESET_RELEASE_NS, VDD)] if kind == "rst_n" else []
     columns["v(rst_n)"] = ramp_wave(VDD, resets)
     columns["v(xdut.vdda)"] = ramp_wave(SLEEP_LEVEL, [(wake_ns + 5.0, AWAKE_LEVEL)])
@@ -135,6 +136,10 @@ def main():
     case("retention_never_ready", [("clk", word, clock),
                                    ("rst_n", complement, reset | {"ready_edge": None})])
 
+    # ready rises 5 ns after the edge at 20 ns, away from any edge
+    case("retention_ready_between_edges", [("clk", word, clock | {"ready_edge": 20.0, "ready_delay": 5.0}),
+                                           ("rst_n", complement, reset)])
+
     # vdda_ok never rises after the clock wake
     case("retention_no_detector", [("clk", word, clock | {"ok_ns": None}),
                                    ("rst_n", complement, reset)])
@@ -149,7 +154,8 @@ def main():
          cells={1: {(9, 2): -1.7}, 2: {(12, 0): 0.5}})
     print("wrote retention_clean, retention_swapped, retention_ready_moved, retention_wrong_bit, "
           "retention_missing_edge, retention_early_access, retention_never_ready, "
-          "retention_no_detector, retention_undecided, retention_lost_cell")
+          "retention_ready_between_edges, retention_no_detector, retention_undecided, "
+          "retention_lost_cell")
 
 
 if __name__ == "__main__":
