@@ -26,11 +26,13 @@ INPUTS = (["cs", "we", "sleep", "rst_n"] + [f"addr{bit}" for bit in range(4)]
 
 # The power-down, and the wake. The first read is requested at every edge
 # from the wake on, and the macro serves it at the first edge that finds ready
-# high, so each corner shows its own number of edges. Six requests cover the
-# slowest recovery at the fast clock with two edges to spare.
+# high, so each corner shows its own number of edges. At the fast clock the
+# wake by sleep is served at the second or third edge and the wake by reset
+# at the fourth after release, so each has one request to spare.
 RETENTION_SLEEP_NS = 10000.0
 RETENTION_MAX_STEP = "1u"
-WAKE_REQUESTS = 6
+WAKE_REQUESTS = 4
+RESET_REQUESTS = 5
 
 # Slow clock of the wake bench, with a short sleep from the settled state
 SLOW_PERIOD_NS = 1000.0
@@ -449,7 +451,7 @@ def sequencer_ic(netlist_path, state):
 
 
 def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
-                       requests=WAKE_REQUESTS):
+                       requests=None):
     """Asleep from time 0, one power-down, wake, the first read and a write.
 
     Pattern 0 is woken by sleep and pattern 1 by reset. The wake and the read
@@ -474,6 +476,8 @@ def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLE
     # write word 1 over its complement into cells that carry their mismatch,
     # and leave one idle cycle before every cell is checked
     first = []
+    if requests is None:
+        requests = WAKE_REQUESTS if pattern == 0 else RESET_REQUESTS
     for _ in range(requests):
         first.append(stimulus.cycle(period_ns, cs=1, we=0, addr=0))
     stimulus.write(1, ~word(1) & MASK)
@@ -483,7 +487,7 @@ def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLE
 
 
 def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
-                    requests=WAKE_REQUESTS, title=None):
+                    requests=None, title=None):
     """One power-down from the settled sleep state: the pattern, or its complement.
 
     Each pattern is a deck of its own, because the node held low in the

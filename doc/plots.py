@@ -152,6 +152,10 @@ def wake_plot(run, corner, output):
         time = waves["time"] * 1e9
         window = time > 9950
         axis.plot(time[window] - 10000, waves["v(xdut.vdda)"][window], label=f"vdda, {label}")
+        if number == 1:
+            axis.plot(time[window] - 10000, waves["v(xdut.vdda_ok)"][window], ":",
+                      label=f"vdda_ok, {label}")
+            axis.plot(time[window] - 10000, waves["v(ready)"][window], "--", label=f"ready, {label}")
     axis.set_xlabel("time after the end of the 10 us power-down (ns)")
     axis.set_ylabel("V")
     axis.legend(loc="lower right", fontsize=8)

@@ -330,3 +330,47 @@ needed gmin stepping too (147 s against 126 s), so the hints stay.
 BSIM4 bypass (`bypass=1`) saved another 10 percent on macro_read but moved
 split_mv by 0.2 mV and pre_margin_ns by 2 ps, so it is not used. The CI wall
 time with KLU is in the README.
+
+## Wake timed by a count of clock edges
+
+ready rose at the fourth clock edge after sleep was sampled low, and six
+edges after rst_n was released, so the first read after a wake came five
+clock periods and the access after the wake edge: 103 ns at the 20 ns clock
+of the retention benches, about 200 ns at 39 ns and 5 us at 1 MHz. vdda itself
+was back at VDD within about 3 ns at ss, so nearly all of the wake was spent
+waiting for edges, and a host that slows its clock in a low-power state would
+miss the 200 ns row.
+
+Fix: the wake detector (`cells/wake_detector.sp`) compares vdda with vdd
+while the sequencer enables it, which is while the macro is awake and ready is
+low, and ready rises at the first clock edge that finds its output vdda_ok
+high. The first read is then served at the next edge, whatever the clock
+period. A count of edges long enough for the slowest recovery would still have
+scaled with the period.
+
+## Wake detector too slow at ss
+
+A first sizing of the detector (a reference and eight sense fingers of 2/1 and
+sink diodes of 0.42/2, all of normal threshold) answered a 3 ns step of vdda
+in 63 ns at ss in a block bench. The reference and the sink diode stacked from
+a 1.62 V supply at 0 C left about 0.1 uA, and the bias node carried about
+150 fF of finger gates. Six sense fingers of 1/0.5 and low-threshold sink
+diodes of 0.42/2 brought the response to 20 ns at ss, and diodes of 0.42/1 to
+12 ns (wake_detector at ss, nominal devices, 9.6 to 15.1 ns over 30 samples).
+The trip then sits 57 to 248 mV below VDD over the five corners and 30
+samples. With the detector disabled and vdda at vdd the fingers sit at zero
+gate voltage, where normal-threshold devices leak tens of nA each at ff and
+85 C, so they are high-threshold.
+
+## Ready raised without a clock edge on trapezoidal integration
+
+macro_wake_slow on trapezoidal integration raised ready about 12 ns after the
+wake edge at ss, in the high phase of the 1 us clock and with no edge, while
+vdda_ok never rose. The same happened with a 5 ns maximum step, and ready then
+rang between 1.56 and 1.67 V from one time point to the next. With Gear
+integration the same deck gives vdda_ok 11.4 ns after the wake edge and ready
+at the next edge, 1 us later. The deck integrates with Gear, and the retention
+measurement refuses a rise of ready more than 2 ns after the last rising
+clock edge, so that such a run gives no figure. The retention benches at the
+10 ns clock keep trapezoidal integration and pass that check at every corner
+that was run.
