@@ -62,6 +62,6 @@ crossing_run = signoff sim $(1) $(2) --corner $(CROSSINGS) -j $(CROSSING_JOBS) \
 crossings: all
 	@mkdir -p build/crossings
 	$(call crossing_run,crossings/crossings_column.toml,column_read column_offset,column)
-	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset macro_read macro_rw,sram16x16)
+	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset wake_detector macro_read macro_rw,sram16x16)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention --samples 0,retention)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention_complement --samples 0,retention_complement)

@@ -34,10 +34,12 @@ RETENTION_MAX_STEP = "1u"
 WAKE_REQUESTS = 4
 RESET_REQUESTS = 5
 
-# Slow clock of the wake bench, with a short sleep from the settled state
+# Slow clock of the wake bench, with a short sleep from the settled state.
+# The read must be served at the second edge after the wake edge, so two
+# requests decide it.
 SLOW_PERIOD_NS = 1000.0
 SLOW_SLEEP_NS = 2000.0
-SLOW_REQUESTS = 3
+SLOW_REQUESTS = 2
 
 
 def stored_word(address):
