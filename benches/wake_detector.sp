@@ -46,11 +46,15 @@ meas tran array_sleep find i(vdda_source) at=40n
 let sleep_na = -(core_sleep + array_sleep) * 1e9
 echo "sleep_na = $&sleep_na"
 
-* wake: sense rising to ok
+* wake: sense rising to ok, and the current once ok is up
 meas tran t_sense when v(sense)=half rise=1
 meas tran t_ok when v(ok)=half rise=1
 let respond_ns = (t_ok - t_sense) * 1e9
 echo "respond_ns = $&respond_ns"
+meas tran core_on find i(vdd) at=150n
+meas tran array_on find i(vdda_source) at=150n
+let enabled_ua = -(core_on + array_on) * 1e6
+echo "enabled_ua = $&enabled_ua"
 
 * ok back low once sense falls, then the trip on the slow ramp
 meas tran ok_asleep find v(ok) at=390n
