@@ -41,8 +41,10 @@ meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 
 * detector current asleep, from vdd and vdda
-meas tran core_sleep find i(vdd) at=40n
-meas tran array_sleep find i(vdda_source) at=40n
+* Currents are averaged, because the supply currents ring from one
+* trapezoidal step to the next after an edge.
+meas tran core_sleep avg i(vdd) from=10n to=45n
+meas tran array_sleep avg i(vdda_source) from=10n to=45n
 let sleep_na = -(core_sleep + array_sleep) * 1e9
 echo "sleep_na = $&sleep_na"
 
@@ -51,8 +53,8 @@ meas tran t_sense when v(sense)=half rise=1
 meas tran t_ok when v(ok)=half rise=1
 let respond_ns = (t_ok - t_sense) * 1e9
 echo "respond_ns = $&respond_ns"
-meas tran core_on find i(vdd) at=150n
-meas tran array_on find i(vdda_source) at=150n
+meas tran core_on avg i(vdd) from=100n to=190n
+meas tran array_on avg i(vdda_source) from=100n to=190n
 let enabled_ua = -(core_on + array_on) * 1e6
 echo "enabled_ua = $&enabled_ua"
 
