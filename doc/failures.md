@@ -346,7 +346,12 @@ while the sequencer enables it, which is while the macro is awake and ready is
 low, and ready rises at the first clock edge that finds its output vdda_ok
 high. The first read is then served at the next edge, whatever the clock
 period. A count of edges long enough for the slowest recovery would still have
-scaled with the period.
+scaled with the period. At the 10 ns clock the first read after a sleep wake
+now comes 21.7 to 33.2 ns after the wake edge, and after a reset wake 36.6 to
+38.2 ns after rst_n is released (macro_retention and
+macro_retention_complement at the five corners, nominal devices and two
+samples at tt and ss, extracted column). At a 1 us clock at ss it is served
+at the second edge after the wake edge (macro_wake_slow).
 
 ## Wake detector too slow at ss
 
@@ -364,7 +369,7 @@ gate voltage, where normal-threshold devices leak tens of nA each at ff and
 
 ## Ready raised without a clock edge on trapezoidal integration
 
-macro_wake_slow on trapezoidal integration raised ready about 12 ns after the
+macro_wake_slow on trapezoidal integration raised ready 12 to 15 ns after the
 wake edge at ss, in the high phase of the 1 us clock and with no edge, while
 vdda_ok never rose. The same happened with a 5 ns maximum step, and ready then
 rang between 1.56 and 1.67 V from one time point to the next. With Gear
