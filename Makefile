@@ -19,7 +19,8 @@ macro/column.sp macro/sram16x16.sp &: macro/gen_netlists.py
 
 # Whole-macro testbenches
 BENCH_DECKS := benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp \
-	benches/macro_retention.sp benches/macro_retention_complement.sp
+	benches/macro_retention.sp benches/macro_retention_complement.sp \
+	benches/macro_wake_slow.sp
 
 benches: $(BENCH_DECKS)
 
@@ -61,6 +62,6 @@ crossing_run = signoff sim $(1) $(2) --corner $(CROSSINGS) -j $(CROSSING_JOBS) \
 crossings: all
 	@mkdir -p build/crossings
 	$(call crossing_run,crossings/crossings_column.toml,column_read column_offset,column)
-	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset macro_read macro_rw,sram16x16)
+	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset wake_detector macro_read macro_rw,sram16x16)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention --samples 0,retention)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention_complement --samples 0,retention_complement)

@@ -26,15 +26,22 @@ MASK = (1 << BITS) - 1
 INPUTS = (["cs", "we", "sleep", "rst_n"] + [f"addr{bit}" for bit in range(4)]
           + [f"din{bit}" for bit in range(BITS)])
 
-# The power-down, and the wake edges at the power bench's clock, so wake_ns
-# keeps the wake count of a 50 MHz clock.
+# The power-down, and the wake. The first read is requested at every edge
+# from the wake on, and the macro serves it at the first edge that finds ready
+# high, so each corner shows its own number of edges. At the fast clock the
+# wake by sleep is served at the second or third edge and the wake by reset
+# at the fourth after release, so each has one request to spare.
 RETENTION_SLEEP_NS = 10000.0
 RETENTION_MAX_STEP = "1u"
-WAKE_PERIOD_NS = 20.0
+WAKE_REQUESTS = 4
+RESET_REQUESTS = 5
 
-# Edges from the wake edge to the first access, and from reset to it
-WAKE_EDGES = 4
-RESET_WAKE_EDGES = 6
+# Slow clock of the wake bench, with a short sleep from the settled state.
+# The read must be served at the second edge after the wake edge, so two
+# requests decide it.
+SLOW_PERIOD_NS = 1000.0
+SLOW_SLEEP_NS = 2000.0
+SLOW_REQUESTS = 2
 
 
 def input_timing(path=SDC):
@@ -70,7 +77,8 @@ class Stimulus:
     complement of the value just sampled a hold time after the edge, so a
     value that repeats is restored only a setup time before the next edge,
     and din keeps the last written word through reads and idle cycles so
-    that its bits repeat. rst_n is asynchronous and keeps its level.
+    that its bits repeat. rst_n is asynchronous and changes at the falling
+    edge, clear of the rising ones.
     """
 
     def __init__(self, period_ns, window=False, **initial):
@@ -120,6 +128,11 @@ class Stimulus:
             return self.edge_ns(index) - INPUT_SETUP_NS
         return self.edge_ns(index - 1) + INPUT_HOLD_NS
 
+    def reset_ns(self, index):
+        """rst_n changes at the falling edge before the edge of cycle index, clear of any rising edge."""
+        before = self.periods[index - 1] if index > 0 else self.periods[0]
+        return self.edge_ns(index) - before / 2
+
     def pin_levels(self, values):
         levels = {
             "cs": values["cs"], "we": values["we"], "sleep": values["sleep"],
@@ -158,7 +171,10 @@ class Stimulus:
 
         for index, values in enumerate(self.cycles):
             new = self.pin_levels(values)[pin]
-            if self.window and index > 0 and pin != "rst_n":
+            if pin == "rst_n":
+                change(self.reset_ns(index), new)
+                continue
+            if self.window and index > 0:
                 change(self.edge_ns(index - 1) + INPUT_HOLD_NS, 1 - level)
             change(self.change_ns(index), new)
         return points
@@ -445,7 +461,7 @@ FLOP_NODES = {
 # flop is set, because the operating point can leave an unset one between the
 # rails (read_active at 0.62 V at ss).
 IDLE_FLOPS = {"reset_pipe0": 1, "reset_pipe1": 1, "active": 0, "write_active": 0,
-              "read_active": 0, "sense_active": 0, "wake_count0": 0, "wake_count1": 0,
+              "read_active": 0, "sense_active": 0,
               "pd_a0": 1, "pd_a1": 0, "pd_a2": 0, "pd_a3": 0,
               "pd_b0": 1, "pd_b1": 0, "pd_b2": 0, "pd_b3": 0}
 READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
@@ -486,46 +502,51 @@ def sequencer_ic(netlist_path, state):
     return lines
 
 
-def retention_stimulus(pattern):
+def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
+                       requests=None):
     """Asleep from time 0, one power-down, wake, the first read and a write.
 
-    Pattern 0 is woken by sleep and pattern 1 by reset. The sleep wake waits
-    two edges asleep, so both reach their first read at the same edge.
+    Pattern 0 is woken by sleep and pattern 1 by reset. The wake and the read
+    requests run at period_ns, the write and the cell check at the fast clock.
     """
     stimulus = Stimulus(FAST_PERIOD_NS, sleep=1)
-    stimulus.pause(RETENTION_SLEEP_NS)
+    stimulus.pause(sleep_ns)
 
     def word(address):
         return stored_word(address) if pattern == 0 else ~stored_word(address) & MASK
 
     if pattern == 0:
-        # Wake by sleep sampled low, reads once ready is up
-        stimulus.idle(RESET_WAKE_EDGES - WAKE_EDGES, sleep=1, period_ns=WAKE_PERIOD_NS)
-        wake_edge = stimulus.cycle(WAKE_PERIOD_NS, sleep=0)
-        stimulus.idle(WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
+        # Wake by sleep sampled low
+        wake_edge = stimulus.cycle(period_ns, sleep=0)
         wake = ("clk", stimulus.edge_ns(wake_edge))
     else:
         # Wake by a reset asserted during sleep, held over one edge
-        stimulus.cycle(WAKE_PERIOD_NS, sleep=0, rst_n=0)
-        stimulus.idle(RESET_WAKE_EDGES, period_ns=WAKE_PERIOD_NS)
-        wake = ("rst_n", stimulus.change_ns(1))
+        stimulus.cycle(period_ns, sleep=0, rst_n=0)
+        wake = ("rst_n", stimulus.reset_ns(1))
 
-    # First read at the wake clock, then a write of word 1 over its
-    # complement into cells that carry their mismatch, and one idle cycle
-    # before every cell is checked
-    stimulus.read(0, word(0), period_ns=WAKE_PERIOD_NS)
+    # Request the first read until well after ready must have risen, then
+    # write word 1 over its complement into cells that carry their mismatch,
+    # and leave one idle cycle before every cell is checked
+    first = []
+    if requests is None:
+        requests = WAKE_REQUESTS if pattern == 0 else RESET_REQUESTS
+    for _ in range(requests):
+        first.append(stimulus.cycle(period_ns, cs=1, we=0, addr=0))
     stimulus.write(1, ~word(1) & MASK)
     stimulus.idle(1)
-    return stimulus, {row: word(row) for row in range(ROWS)} | {1: ~word(1) & MASK}, wake
+    words = {row: word(row) for row in range(ROWS)} | {1: ~word(1) & MASK}
+    return stimulus, words, wake, [(index, 0, word(0)) for index in first]
 
 
-def macro_retention(netlist_path, pattern):
-    """One 10 us power-down from the settled sleep state: the pattern, or its complement.
+def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,
+                    requests=None, title=None):
+    """One power-down from the settled sleep state: the pattern, or its complement.
 
     Each pattern is a deck of its own, because the node held low in the
-    operating point differs between them.
+    operating point differs between them. The supply currents are averaged
+    only over the full power-down.
     """
-    stimulus, words, wake = retention_stimulus(pattern)
+    stimulus, words, wake, first = retention_stimulus(pattern, period_ns, sleep_ns, requests)
     index = pattern + 1
     stop_ns = stimulus.stop_ns()
     sleep_end_ns = stimulus.change_ns(0) - 5.0
@@ -533,9 +554,10 @@ def macro_retention(netlist_path, pattern):
     # the wordline off and vdda back at VDD.
     check_ns = stop_ns - 1.0
 
-    nodes = save_list(["v(xdut.vdda)", "v(rst_n)"])
+    nodes = save_list(["v(xdut.vdda)", "v(rst_n)", "v(xdut.vdda_ok)", "v(xdut.wl_en)"])
     kind = "pattern, woken by sleep" if pattern == 0 else "complement, woken by reset"
-    lines = header(f"macro_retention: 10 us power-down from the settled sleep state, {kind}")
+    power_down = f"{sleep_ns / 1000:g} us power-down"
+    lines = header(title or f"macro_retention: {power_down} from the settled sleep state, {kind}")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer asleep after a completed reset"]
     lines += sequencer_ic(netlist_path, ASLEEP_STATE)
@@ -551,8 +573,6 @@ def macro_retention(netlist_path, pattern):
     for bit in range(BITS):
         lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={level_text(1 - bit_of(first_word, bit))}")
 
-    # Average the supplies from 1 us on, when the edges of the operating
-    # point have died away, to the end of the sleep.
     lines += [
         "",
         ".control",
@@ -560,27 +580,47 @@ def macro_retention(netlist_path, pattern):
         f"tran 100p {stop_ns:.1f}n 0 {RETENTION_MAX_STEP}",
         f"meas tran vdda_start{index} find v(xdut.vdda) at=1n",
         f"meas tran vdda_end{index} find v(xdut.vdda) at={sleep_end_ns:.4f}n",
-        f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
-        f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
         f"let vdda_start{index}_mv = vdda_start{index} * 1e3",
         f"let vdda_end{index}_mv = vdda_end{index} * 1e3",
-        f"let iret{index} = -array{index} * 1e6",
-        f"let isleep{index} = -(core{index} + array{index}) * 1e6",
         f"echo \"vdda_start{index}_mv = $&vdda_start{index}_mv\"",
         f"echo \"vdda_end{index}_mv = $&vdda_end{index}_mv\"",
-        f"echo \"iret_ua = $&iret{index}\"",
-        f"echo \"isleep_ua = $&isleep{index}\"",
+    ]
+
+    # Average the supplies from 1 us on, when the edges of the operating
+    # point have died away, to the end of the sleep.
+    if sleep_ns == RETENTION_SLEEP_NS:
+        lines += [
+            f"meas tran core{index} avg i(vdd) from=1u to={sleep_end_ns:.4f}n",
+            f"meas tran array{index} avg i(vdd_array) from=1u to={sleep_end_ns:.4f}n",
+            f"let iret{index} = -array{index} * 1e6",
+            f"let isleep{index} = -(core{index} + array{index}) * 1e6",
+            f"echo \"iret_ua = $&iret{index}\"",
+            f"echo \"isleep_ua = $&isleep{index}\"",
+        ]
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata waves_{index}.txt " + " ".join(nodes),
         f"echo \"expect retention {index} wake {wake[0]} {wake[1]:.4f}\"",
     ]
-    for cycle, address, word, _ in stimulus.expect:
-        lines.append(f"echo \"expect retention {index} read {stimulus.edge_ns(cycle):.4f} "
+    for cycle, address, word in first:
+        lines.append(f"echo \"expect retention {index} request {stimulus.edge_ns(cycle):.4f} "
                      f"{address} {word:04x}\"")
     lines += cell_check(index, check_ns, words)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def macro_wake_slow(netlist_path):
+    """The pattern woken by sleep at a 1 us clock after a short sleep from the settled state.
+
+    Trapezoidal integration rang on the sequencer's flops in the long clock
+    phases and raised ready with no clock edge, also with 5 ns steps, so this
+    deck integrates with Gear.
+    """
+    text = macro_retention(netlist_path, 0, SLOW_PERIOD_NS, SLOW_SLEEP_NS, SLOW_REQUESTS,
+                           "macro_wake_slow: wake by sleep and the first read at a 1 us clock")
+    return text.replace("\n.control\n", "\n.options method=gear\n\n.control\n", 1)
 
 
 def main():
@@ -589,7 +629,8 @@ def main():
     for name, text in (("macro_rw", macro_rw(netlist)), ("macro_read", macro_read(netlist)),
                        ("macro_power", macro_power(netlist)),
                        ("macro_retention", macro_retention(netlist, 0)),
-                       ("macro_retention_complement", macro_retention(netlist, 1))):
+                       ("macro_retention_complement", macro_retention(netlist, 1)),
+                       ("macro_wake_slow", macro_wake_slow(netlist))):
         (here / f"{name}.sp").write_text(text)
         print(f"wrote benches/{name}.sp")
 

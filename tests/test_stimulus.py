@@ -59,6 +59,15 @@ def test_window_leaves_reset_alone():
     assert midpoints(stimulus.pwl("rst_n")) == []
 
 
+def test_reset_changes_at_the_falling_edge():
+    stimulus = gen_benches.Stimulus(10.0)
+    stimulus.idle(1)
+    stimulus.cycle(rst_n=0)
+    stimulus.idle(1)
+    edges = [stimulus.edge_ns(index) for index in range(3)]
+    assert midpoints(stimulus.pwl("rst_n")) == [(edges[1] - 5.0, 0), (edges[2] - 5.0, 1)]
+
+
 @pytest.mark.parametrize("text", ["set input_hold 0.0\n",
                                   "set input_setup 2.0\nset input_setup 1.0\nset input_hold 0.0\n",
                                   "set input_setup two\nset input_hold 0.0\n"])
