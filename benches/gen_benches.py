@@ -308,20 +308,25 @@ def macro_rw(netlist_path):
     # Start ready, as after a completed reset, at the fast clock
     stimulus = Stimulus(FAST_PERIOD_NS)
 
-    # Write each word over its complement and read it straight back. Odd
-    # words are the complements of the even ones, so every other read turns
-    # every bit of dout over.
-    for address in range(ROWS):
-        stimulus.write(address, stored_word(address))
-        stimulus.read(address, stored_word(address))
+    # Write each complement pair, then read each word after a write of the
+    # other. Words 2k and 2k+1 are complements on the same columns, so every
+    # read follows a write that left each bitline pair split the other way.
+    # Word 2k is written twice, the second time just before the read of 2k+1.
+    for even in range(0, ROWS, 2):
+        odd = even + 1
+        stimulus.write(even, stored_word(even))
+        stimulus.write(odd, stored_word(odd))
+        stimulus.read(even, stored_word(even))
+        stimulus.write(even, stored_word(even))
+        stimulus.read(odd, stored_word(odd))
 
     # Check every cell once the last read is over, so a write that reached
     # another row shows.
     words = {row: stored_word(row) for row in range(ROWS)}
-    checks = cell_check(1, stimulus.stop_ns() - 1.0, words)
+    checks = cell_check(1, stimulus.stop_ns() - 1.0, words) + ["rusage everything"]
 
     start = {row: ~stored_word(row) & MASK for row in range(ROWS)}
-    lines = header("macro_rw: 16 words written over their complements and read back")
+    lines = header("macro_rw: complement pairs written, each word read after a write of the other")
     lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
     lines += ["", "* sequencer ready after a completed reset"]
     lines += sequencer_ic(netlist_path, READY_STATE)
