@@ -7,7 +7,7 @@ FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/orfs/results/sky130hd/sram_sequencer/base
 FLOW_SOURCES := rtl/sram_sequencer.sv flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/seq_flow.py
 
-.PHONY: all clean netlists benches layout test crossings
+.PHONY: all clean netlists benches layout test crossings hold
 
 all: $(FLOW_BUILD)/sram_sequencer.spice netlists benches layout
 
@@ -64,3 +64,13 @@ crossings: all
 	$(call crossing_run,crossings/crossings_sram16x16.toml,cell_snm cell_write sa_offset macro_read macro_rw,sram16x16)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention --samples 0,retention)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention_complement --samples 0,retention_complement)
+
+# Hold margin at the retention level with 100 samples at every corner, outside CI
+HOLD_SAMPLES ?= 100
+HOLD_JOBS ?= 2
+
+hold:
+	@mkdir -p build/hold
+	signoff sim signoff/sram16x16.toml cell_hold --corner tt,ss,ff,sf,fs \
+	  --samples $(HOLD_SAMPLES) -j $(HOLD_JOBS) --out build/hold/run > build/hold/run.log 2>&1; \
+	  status=$$?; cat build/hold/run.log; exit $$status

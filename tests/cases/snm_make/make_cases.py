@@ -10,16 +10,16 @@ SUPPLY = 1.8
 STEP = 0.001
 
 
-def step_inverter(x, threshold, low):
-    return np.where(x < threshold, SUPPLY, low)
+def step_inverter(x, threshold, low, high=SUPPLY):
+    return np.where(x < threshold, high, low)
 
 
 def linear_inverter(x, knee, gain):
     return np.clip(SUPPLY - gain * (x - knee), 0.0, SUPPLY)
 
 
-def write_curve(path, forced, response):
-    sweep = np.arange(0.0, SUPPLY + STEP / 2, STEP)
+def write_curve(path, forced, response, supply=SUPPLY):
+    sweep = np.arange(0.0, supply + STEP / 2, STEP)
     output = response(sweep)
     q, qb = (sweep, output) if forced == "q" else (output, sweep)
     lines = [" v-sweep        v(q)           v(qb)"]
@@ -27,11 +27,11 @@ def write_curve(path, forced, response):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_case(name, response_q, response_qb):
+def write_case(name, response_q, response_qb, supply=SUPPLY):
     folder = CASES / name
     folder.mkdir(exist_ok=True)
-    write_curve(folder / "butterfly_q.txt", "q", response_q)
-    write_curve(folder / "butterfly_qb.txt", "qb", response_qb)
+    write_curve(folder / "butterfly_q.txt", "q", response_q, supply)
+    write_curve(folder / "butterfly_qb.txt", "qb", response_qb, supply)
     print(f"wrote {folder}")
 
 
@@ -75,6 +75,14 @@ def main():
     lines = garbled.read_text().splitlines()
     lines[700] = lines[700].replace("e-01", "e-0x", 1)
     garbled.write_text("\n".join(lines) + "\n")
+
+    # hold butterflies at a 0.9 V array level, each lobe the smaller once
+    write_case("hold_low_worst",
+               lambda x: step_inverter(x, 0.35, 0.05, 0.9),
+               lambda x: step_inverter(x, 0.45, 0.05, 0.9), 0.9)
+    write_case("hold_high_worst",
+               lambda x: step_inverter(x, 0.45, 0.05, 0.9),
+               lambda x: step_inverter(x, 0.35, 0.05, 0.9), 0.9)
 
 
 if __name__ == "__main__":
