@@ -139,11 +139,15 @@ def femto(farads):
 # Sequencer, row driver and se_delay
 
 def row_path_deck(header, netlist, vdd):
-    """Clock pin to wordline on a write of row 0, and to rd_go and se on a read of it.
+    """Clock pin to wordline on a write of row 0, to rd_go and se on a read of it,
+    and the bitline split at se on the extracted column.
 
     The wordline is timed at 90 % of VDD, where the access devices carry
     their full read current, and on the write, where se never cuts it, so
     that a sense enable that comes too early still leaves an edge to time.
+    Column 0 is the extracted column, so its bitlines integrate the cell
+    current over the simulated wordline until se; the other fifteen are
+    their devices and extracted wire.
     """
     netlist_text = Path(netlist).read_text()
     column = subckt_lines(netlist_text, "column")
@@ -161,8 +165,9 @@ def row_path_deck(header, netlist, vdd):
     pd_b = " ".join(f"pd_b{bit}" for bit in range(4))
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
 
-    lines = deck_start("row_path: clock pin to wordline, rd_go and se, with the array's loads",
-                       header, netlist)
+    lines = deck_start("row_path: clock pin to wordline, rd_go and se, and the split on the "
+                       "extracted column", header, netlist)
+    lines += [probe_column(netlist_text)]
     lines += ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", ""]
     lines += gen_benches.drivers(stimulus, stimulus.clock_pwl()) + [""]
     lines += [
@@ -181,19 +186,37 @@ def row_path_deck(header, netlist, vdd):
         if net in nets:
             lines.append(f"cstub_{net} {net} 0 {femto(farads)}")
 
-    # Loads of the sixteen columns: their own devices, and the extracted wire
-    # of each line taken from the drawn column.
-    lines += ["", "* column wires, extracted, sixteen columns"]
+    # Column 0, extracted, with its bitlines brought out
+    _, ports, connect = column_connections(
+        netlist_text, **{f"wl{row}": f"wl{row}" for row in range(ROWS)},
+        pre_n="pre_n", sa_pre_n="sa_pre_n", se="se", din="din_q0", wen="wen", dout="dout0")
+    lines += ["", "* column 0, extracted",
+              f"xcol0 {' '.join(connect[port] for port in ports)} bl0 blb0 column_probe",
+              "xload0 0 dout0 0 0 vdd vdd load_q0 sky130_fd_sc_hd__dfxtp_1"]
+    if "dout0" in stubs:
+        lines.append(f"cstub_dout0 dout0 0 {femto(stubs['dout0'])}")
+    start = {row: gen_benches.stored_word(row) for row in range(ROWS)}
+    start |= {0: ~gen_benches.READ_WORD & gen_benches.MASK,
+              15: ~gen_benches.READ_WORD & gen_benches.MASK}
+    for row, word in sorted(start.items()):
+        one = word & 1
+        lines.append(f".ic v(xcol0.q{row})={'{vdd}' if one else '0'} "
+                     f"v(xcol0.qb{row})={'0' if one else '{vdd}'}")
+
+    # Loads of the other fifteen columns: their own devices, and the
+    # extracted wire of each line taken from the drawn column.
+    others = COLUMNS - 1
+    lines += ["", "* column wires, extracted, the other fifteen columns"]
     for row in range(ROWS):
-        lines.append(f"cwire_wl{row} wl{row} 0 {femto(COLUMNS * net_capacitance(column, f'wl{row}'))}")
+        lines.append(f"cwire_wl{row} wl{row} 0 {femto(others * net_capacitance(column, f'wl{row}'))}")
     for net in ("pre_n", "sa_pre_n", "se", "wen"):
-        lines.append(f"cwire_{net} {net} 0 {femto(COLUMNS * net_capacitance(column, net))}")
+        lines.append(f"cwire_{net} {net} 0 {femto(others * net_capacitance(column, net))}")
     din_wire = net_capacitance(column, "din")
-    for bit in range(COLUMNS):
+    for bit in range(1, COLUMNS):
         lines.append(f"cwire_din_q{bit} din_q{bit} 0 {femto(din_wire)}")
 
     lines += ["", "* column devices on the control lines, bitlines held precharged"]
-    for bit in range(COLUMNS):
+    for bit in range(1, COLUMNS):
         lines += [
             f"xpre{bit} vdd vdd pre_n vdd precharge",
             f"xwd{bit} vdd vdd din_q{bit} wen vdd 0 write_driver",
@@ -202,7 +225,7 @@ def row_path_deck(header, netlist, vdd):
     lines += ["", "* cells on the two wordlines that rise"]
     cell_ic = []
     for row in (0, 15):
-        for bit in range(COLUMNS):
+        for bit in range(1, COLUMNS):
             lines.append(f"xcell{row}_{bit} vdd vdd wl{row} q{row}_{bit} qb{row}_{bit} vdd 0 bitcell")
             cell_ic.append(f".ic v(q{row}_{bit})=0 v(qb{row}_{bit})={{vdd}}")
     lines += cell_ic
@@ -217,19 +240,23 @@ def row_path_deck(header, netlist, vdd):
     lines += [
         "",
         ".control",
-        "save v(clk) v(wl0) v(rd_go) v(se)",
+        "save v(clk) v(wl0) v(rd_go) v(se) v(bl0) v(blb0)",
         f"tran 10p {stimulus.stop_ns():.1f}n 0 {gen_benches.MAX_STEP}",
         f"meas tran t_clk_write when v(clk)={half} rise=2",
         f"meas tran t_wl when v(wl0)={0.9 * vdd} rise=1",
         f"meas tran t_clk_read when v(clk)={half} rise=3",
         f"meas tran t_rdgo when v(rd_go)={half} rise=2",
         f"meas tran t_se when v(se)={half} rise=2",
+        f"meas tran bl_se find v(bl0) when v(se)={half} rise=2",
+        f"meas tran blb_se find v(blb0) when v(se)={half} rise=2",
         "let clk_wl_ns = (t_wl - t_clk_write) * 1e9",
         "let clk_rdgo_ns = (t_rdgo - t_clk_read) * 1e9",
         "let se_delay_ns = (t_se - t_rdgo) * 1e9",
+        f"let split_mv = ({'bl_se - blb_se' if gen_benches.READ_WORD & 1 else 'blb_se - bl_se'}) * 1e3",
         "echo \"clk_wl_ns = $&clk_wl_ns\"",
         "echo \"clk_rdgo_ns = $&clk_rdgo_ns\"",
         "echo \"se_delay_ns = $&se_delay_ns\"",
+        "echo \"split_mv = $&split_mv\"",
         "rusage everything",
         ".endc",
         ".end",
@@ -419,11 +446,28 @@ def offset_deck(header, netlist):
 
 # Parameters from the block figures
 
+def split_start_ns(row_path, cell, bitline):
+    """Clock pin to the start of a bitline discharge at the full read current
+    that gives the row path's split at its se.
+
+    The model's split grows from there at the cell's read current over the
+    bitline capacitance, so it equals the extracted column's split when se
+    fires at the row path's time, and follows se when the chain moves it.
+    """
+    clock_to_se = row_path["clk_rdgo_ns"] + row_path["se_delay_ns"]
+    slope_mv_per_ns = 1000.0 * cell["i_read_ua"] / bitline["c_bl_ff"]
+    return clock_to_se - row_path["split_mv"] / slope_mv_per_ns
+
+
 def model_parameters(row_path, cell, bitline, sense, offset):
     resolve_ref = sense["resolve_ref_ns"]
     resolve_low = sense["resolve_low_ns"]
+    for name, figures, key in (("I_READ_UA", cell, "i_read_ua"), ("C_BL_FF", bitline, "c_bl_ff")):
+        if not figures[key] > 0:
+            raise BlockError(f"{name} = {figures[key]:g}, must be positive")
     parameters = {
         "T_CLK_WL_NS": row_path["clk_wl_ns"],
+        "T_WL_SPLIT_NS": split_start_ns(row_path, cell, bitline),
         "T_CLK_RDGO_NS": row_path["clk_rdgo_ns"],
         "T_SE_DELAY_NS": row_path["se_delay_ns"],
         "I_READ_UA": cell["i_read_ua"],

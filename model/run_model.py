@@ -327,6 +327,14 @@ def error_pct(model_ns, transistor_ns):
     return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
 
 
+def split_error_pct(model_mv, transistor_mv):
+    if not transistor_mv > 0:
+        raise BenchError(f"transistor split {transistor_mv} mV is not positive")
+    if not model_mv > 0:
+        raise BenchError(f"model split {model_mv} mV is not positive")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 # Transistor macro
 
 def transistor_access(folder, vdd):
@@ -364,7 +372,7 @@ def main(argv=None):
         mark = child_seconds()
         decks = [
             ("row_path", blocks.row_path_deck(header, netlist, vdd),
-             ["clk_wl_ns", "clk_rdgo_ns", "se_delay_ns"]),
+             ["clk_wl_ns", "clk_rdgo_ns", "se_delay_ns", "split_mv"]),
             ("cell_read", blocks.cell_read_deck(header, netlist), ["i_read_ua", "q_mv"]),
             ("bitline_cap", blocks.bitline_deck(header, netlist), ["c_bl_ff"]),
             ("sense_amp_resolve", blocks.sense_amp_deck(header, netlist, vdd),
@@ -432,6 +440,8 @@ def main(argv=None):
         print(f"transistor_access_ns = {transistor_ns:.4f}", flush=True)
         print(f"transistor_split_mv = {transistor_split * 1e3:.2f}", flush=True)
         print(f"error_pct = {error_pct(access_ns, transistor_ns):.3f}", flush=True)
+        print(f"split_error_pct = {split_error_pct(split_mv, transistor_split * 1e3):.3f}",
+              flush=True)
         progress("cpu seconds: " + ", ".join(f"{key} {value:.1f}" for key, value in cpu.items()))
     except (BenchError, blocks.BlockError, macro_waves.MeasureError,
             run_seq_sim.BenchError) as error:

@@ -9,11 +9,13 @@
 // until the model bench overrides them with its own block runs.
 module sram16x16_array #(
   parameter real T_CLK_WL_NS   = 1.0,    // clock pin to the selected wordline at 90 % of VDD
+  parameter real T_WL_SPLIT_NS = T_CLK_WL_NS,  // clock pin to the start of the equivalent full-current discharge
   parameter real T_CLK_RDGO_NS = 1.0,    // clock pin to rd_go
   parameter real T_SE_DELAY_NS = 0.25,   // rd_go to se, se_delay with its load
   parameter real I_READ_UA     = 40.0,   // cell read current from a precharged bitline
   parameter real C_BL_FF       = 40.0,   // bitline capacitance of the extracted column
   parameter real OFFSET_MV     = 1.0,    // sense-amplifier offset, nominal devices
+  parameter real GUARD_MV      = 48.0,   // six times the specification's 8 mV offset sigma
   parameter real SPLIT_REF_MV  = 200.0,  // split at which T_RESOLVE_NS holds
   parameter real T_RESOLVE_NS  = 0.3,    // se to latch decision at SPLIT_REF_MV
   parameter real TAU_SA_NS     = 0.05,   // latch regeneration time constant
@@ -30,9 +32,8 @@ module sram16x16_array #(
   logic        wl_drive;
   logic        se;
   logic        wordline;
-  logic        wordline_rose = 1'b0;
   logic        collision = 1'b0;
-  real         wordline_ns = 0.0;
+  real         enable_ns = 0.0;
   real         split_mv = 0.0;
   real         margin_mv;
   real         resolve_ns;
@@ -78,13 +79,11 @@ module sram16x16_array #(
   // access in sleep, leaves the bitlines fought over.
   always @(posedge wl_en) begin
     collision = (pre_n !== 1'b1) || (sleep_q !== 1'b0);
-    wordline_rose = 1'b0;
+    enable_ns = $realtime;
   end
 
   always @(posedge wordline) begin
     rows = decode(pd_a, pd_b);
-    wordline_ns = $realtime;
-    wordline_rose = 1'b1;
     if (pre_n !== 1'b1 || sleep_q !== 1'b0) collision = 1'b1;
   end
 
@@ -98,14 +97,22 @@ module sram16x16_array #(
           memory[row] = (collision || wen !== 1'b1 || rows[row] !== 1'b1) ? 'x : din_q;
 
   // Develop the split and sense it at se
+  // The split grows at the read current from T_WL_SPLIT_NS after wl_en,
+  // which the model bench sets so that the split at the row path's se is
+  // the one the extracted column develops under the simulated wordline.
+  // Below the nominal offset plus six sigma of the specification's limit
+  // the read is unknown.
   always @(posedge se) begin
-    split_mv = wordline_rose ? 1000.0 * I_READ_UA * ($realtime - wordline_ns) / C_BL_FF : 0.0;
+    split_mv = 0.0;
+    if (wl_en === 1'b1)
+      split_mv = 1000.0 * I_READ_UA * ($realtime - enable_ns - T_WL_SPLIT_NS) / C_BL_FF;
+    if (split_mv < 0.0) split_mv = 0.0;
     margin_mv = split_mv - (OFFSET_MV < 0.0 ? -OFFSET_MV : OFFSET_MV);
-    if (collision || sa_pre_n !== 1'b1 || margin_mv <= 0.0) begin
+    if (collision || sa_pre_n !== 1'b1 || margin_mv < GUARD_MV) begin
       data = 'x;
       resolve_ns = T_RESOLVE_NS;
     end else begin
-      data = cells(rows);
+      data = cells(decode(pd_a, pd_b));
       resolve_ns = T_RESOLVE_NS + TAU_SA_NS * $ln(SPLIT_REF_MV / margin_mv);
       if (resolve_ns < 0.0) resolve_ns = 0.0;
     end
@@ -117,11 +124,13 @@ endmodule
 
 module sram16x16 #(
   parameter real T_CLK_WL_NS   = 1.0,
+  parameter real T_WL_SPLIT_NS = T_CLK_WL_NS,
   parameter real T_CLK_RDGO_NS = 1.0,
   parameter real T_SE_DELAY_NS = 0.25,
   parameter real I_READ_UA     = 40.0,
   parameter real C_BL_FF       = 40.0,
   parameter real OFFSET_MV     = 1.0,
+  parameter real GUARD_MV      = 48.0,
   parameter real SPLIT_REF_MV  = 200.0,
   parameter real T_RESOLVE_NS  = 0.3,
   parameter real TAU_SA_NS     = 0.05,
@@ -144,8 +153,9 @@ module sram16x16 #(
   );
 
   sram16x16_array #(
-    .T_CLK_WL_NS(T_CLK_WL_NS), .T_CLK_RDGO_NS(T_CLK_RDGO_NS), .T_SE_DELAY_NS(T_SE_DELAY_NS),
-    .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF), .OFFSET_MV(OFFSET_MV),
+    .T_CLK_WL_NS(T_CLK_WL_NS), .T_WL_SPLIT_NS(T_WL_SPLIT_NS), .T_CLK_RDGO_NS(T_CLK_RDGO_NS),
+    .T_SE_DELAY_NS(T_SE_DELAY_NS), .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF),
+    .OFFSET_MV(OFFSET_MV), .GUARD_MV(GUARD_MV),
     .SPLIT_REF_MV(SPLIT_REF_MV), .T_RESOLVE_NS(T_RESOLVE_NS), .TAU_SA_NS(TAU_SA_NS),
     .T_DOUT_NS(T_DOUT_NS)
   ) array (

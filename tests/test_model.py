@@ -68,7 +68,7 @@ def test_net_capacitance_sums_couplings():
 
 
 def resolve_figures(reference_ns, low_ns):
-    row_path = {"clk_wl_ns": 1.16, "clk_rdgo_ns": 0.93, "se_delay_ns": 0.47}
+    row_path = {"clk_wl_ns": 1.16, "clk_rdgo_ns": 0.93, "se_delay_ns": 0.47, "split_mv": 600.0}
     sense = {"resolve_ref_ns": reference_ns, "resolve_low_ns": low_ns, "dout_ref_ns": 0.42}
     return row_path, {"i_read_ua": 144.0}, {"c_bl_ff": 23.0}, sense, {"offset_mv": -0.04}
 
@@ -80,6 +80,30 @@ def test_latch_time_constant_known_answer():
     assert parameters["TAU_SA_NS"] == pytest.approx(0.05, rel=1e-6)
     assert parameters["T_SE_DELAY_NS"] == pytest.approx(0.47)
     assert parameters["OFFSET_MV"] == pytest.approx(-0.04)
+
+
+def test_split_start_known_answer():
+    # se 1.40 ns after the clock pin; 144 uA into 23 fF is 6261 mV/ns, so
+    # 600 mV takes 95.8 ps.
+    parameters = blocks.model_parameters(*resolve_figures(0.30, 0.35))
+    progress(f"split start {parameters['T_WL_SPLIT_NS']:.4f} ns")
+    assert parameters["T_WL_SPLIT_NS"] == pytest.approx(1.40 - 600.0 * 23.0 / 144e3, abs=1e-6)
+    assert parameters["T_WL_SPLIT_NS"] == pytest.approx(1.3042, abs=1e-4)
+
+
+def test_split_start_moves_with_the_split():
+    small = list(resolve_figures(0.30, 0.35))
+    small[0] = dict(small[0], split_mv=300.0)
+    late = blocks.model_parameters(*small)["T_WL_SPLIT_NS"]
+    early = blocks.model_parameters(*resolve_figures(0.30, 0.35))["T_WL_SPLIT_NS"]
+    assert late - early == pytest.approx(300.0 * 23.0 / 144e3, abs=1e-6)
+
+
+def test_zero_read_current_fails():
+    figures = list(resolve_figures(0.30, 0.35))
+    figures[1] = {"i_read_ua": 0.0}
+    with pytest.raises(blocks.BlockError, match="I_READ_UA"):
+        blocks.model_parameters(*figures)
 
 
 def test_latch_faster_on_the_small_split_fails():
@@ -174,6 +198,16 @@ def test_garbled_or_cut_trace_fails():
 
 # Agreement
 
+def test_split_error_pct_known_answer_and_direction():
+    assert run_model.split_error_pct(450.0, 900.0) == pytest.approx(50.0)
+    assert run_model.split_error_pct(900.0, 450.0) == pytest.approx(100.0)
+    assert run_model.split_error_pct(690.0, 600.0) == pytest.approx(15.0)
+    with pytest.raises(run_model.BenchError, match="transistor"):
+        run_model.split_error_pct(600.0, 0.0)
+    with pytest.raises(run_model.BenchError, match="model"):
+        run_model.split_error_pct(-1.0, 600.0)
+
+
 def test_error_pct_known_answer_and_direction():
     assert run_model.error_pct(2.2, 2.0) == pytest.approx(10.0)
     assert run_model.error_pct(1.8, 2.0) == pytest.approx(10.0)
@@ -209,7 +243,7 @@ module array_tb;
   logic wl_en = 0, pre_n = 0, sa_pre_n = 0, wen = 0, rd_go = 0, sleep_q = 0;
   logic [15:0] din_q = 16'ha5c3;
   logic [15:0] dout;
-  sram16x16_array #(.OFFSET_MV(@OFFSET@)) dut (.*);
+  sram16x16_array #(.OFFSET_MV(@OFFSET@), .T_WL_SPLIT_NS(@START@)) dut (.*);
 
   task automatic access(input logic write, input logic late_precharge);
     if (!late_precharge) pre_n = 1;
@@ -226,6 +260,7 @@ module array_tb;
     access(1, 0);
     access(0, 0);
     $display("read %h", dout);
+    $display("split %0.3f", dut.split_mv);
     sleep_q = 1; #20; sleep_q = 0; #5;
     access(0, 0);
     $display("after sleep %h", dout);
@@ -241,12 +276,12 @@ endmodule
 """
 
 
-def run_array_bench(tmp_path, offset_mv):
+def run_array_bench(tmp_path, offset_mv, start_ns=1.0):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"missing tool: {tool}")
     bench = tmp_path / "array_tb.sv"
-    bench.write_text(ARRAY_BENCH.replace("@OFFSET@", repr(offset_mv)))
+    bench.write_text(ARRAY_BENCH.replace("@OFFSET@", repr(offset_mv)).replace("@START@", repr(start_ns)))
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "array.vvp", "-s", "array_tb",
                                str(ROOT / "model" / "sram16x16.sv"), bench.name],
                               cwd=tmp_path, capture_output=True, text=True)
@@ -274,6 +309,22 @@ def test_array_late_precharge_reads_unknown(tmp_path):
 
 
 def test_array_split_below_offset_reads_unknown(tmp_path):
-    # The default parameters give a split of about 1.5 V at se
+    # The default parameters give a split of 250 mV at se
     results = run_array_bench(tmp_path, 2000.0)
     assert results["read"] == "xxxx"
+
+
+def test_array_split_known_answer(tmp_path):
+    # se 1.25 ns after wl_en, 40 uA into 40 fF is 1 mV/ps, from 1.0 ns on
+    assert float(run_array_bench(tmp_path, 1.0)["split"]) == pytest.approx(250.0, abs=0.01)
+    assert float(run_array_bench(tmp_path, 1.0, 1.15)["split"]) == pytest.approx(100.0, abs=0.01)
+
+
+def test_array_reads_unknown_within_six_sigma_of_the_offset(tmp_path):
+    # A 50 mV split: read with 1.5 mV of offset either way, unknown with 2.5 mV
+    # either way, because the guard is 48 mV beyond the offset's size.
+    for offset_mv, expected in ((1.5, "a5c3"), (-1.5, "a5c3"), (2.5, "xxxx"), (-2.5, "xxxx")):
+        results = run_array_bench(tmp_path, offset_mv, 1.2)
+        progress(f"offset {offset_mv} mV, split {results['split']} mV: {results['read']}")
+        assert float(results["split"]) == pytest.approx(50.0, abs=0.01)
+        assert results["read"] == expected
