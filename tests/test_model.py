@@ -33,6 +33,18 @@ def test_row_path_figures_known_answer():
     assert figures["se_delay_ns"] == pytest.approx(0.46614, abs=1e-5)
 
 
+def test_row_path_split_known_answer():
+    # Row path on the extracted column at tt: se 1.50277 ns after the clock
+    # pin, and 935.469 mV at 144.36 uA into 23.231 fF takes 150.5 ps.
+    text = (CASES / "model_row_path_split" / "row_path.log").read_text()
+    figures = blocks.read_figures(text, ["clk_wl_ns", "clk_rdgo_ns", "se_delay_ns", "split_mv"])
+    start = blocks.split_start_ns(figures, {"i_read_ua": 144.36}, {"c_bl_ff": 23.231})
+    progress(f"row path split {figures['split_mv']} mV, discharge from {start:.4f} ns")
+    assert figures["split_mv"] == pytest.approx(935.469)
+    assert start == pytest.approx(1.01598 + 0.48679 - 0.935469 * 23.231 / 144.36, abs=1e-6)
+    assert start == pytest.approx(1.3522, abs=1e-4)
+
+
 def test_failed_measure_fails():
     text = (CASES / "model_row_path_failed" / "row_path.log").read_text()
     with pytest.raises(blocks.BlockError, match="clk_wl_ns"):
