@@ -65,12 +65,13 @@ crossings: all
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention --samples 0,retention)
 	$(call crossing_run,crossings/crossings_sram16x16.toml,macro_retention_complement --samples 0,retention_complement)
 
-# Hold margin at the retention level with 100 samples at every corner, outside CI
+# Hold margin at the retention level with 100 samples a corner, outside CI
+HOLD_CORNERS ?= tt,ss,ff,sf,fs
 HOLD_SAMPLES ?= 100
 HOLD_JOBS ?= 2
 
 hold:
 	@mkdir -p build/hold
-	signoff sim signoff/sram16x16.toml cell_hold --corner tt,ss,ff,sf,fs \
+	signoff sim signoff/sram16x16.toml cell_hold --corner $(HOLD_CORNERS) \
 	  --samples $(HOLD_SAMPLES) -j $(HOLD_JOBS) --out build/hold/run > build/hold/run.log 2>&1; \
 	  status=$$?; cat build/hold/run.log; exit $$status

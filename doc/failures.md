@@ -330,3 +330,127 @@ needed gmin stepping too (147 s against 126 s), so the hints stay.
 BSIM4 bypass (`bypass=1`) saved another 10 percent on macro_read but moved
 split_mv by 0.2 mV and pre_margin_ns by 2 ps, so it is not used. The CI wall
 time with KLU is in the README.
+
+## No read after a write of opposite data
+
+macro_rw wrote each word over its complement and read the same word straight
+back, macro_power wrote and read word 0 with the same data, and macro_read
+has no writes. A write leaves one bitline of every column near 0 V, and no
+bench then read a word that needs the other bitline low, so the precharge and
+the equalizer never had to restore a written bitline within the low phase of
+the 10 ns clock. macro_rw now writes each complement pair (words 2k and
+2k+1), then reads each word straight after a write of the other:
+
+| cycle | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| access | write 2k | write 2k+1 | read 2k | write 2k | read 2k+1 |
+
+That is 40 accesses for the sixteen words, each read after its own write,
+with every cell still starting at the complement of its first written bit and
+every cell's nodes checked at the end. It reads 0 errors at tt and ss on the
+extracted column. The run grows with its cycles: at tt, side by side with
+the old pattern while six other simulations shared the eight cores, it took
+975 s of CPU against 794 s (6,013 time points against 4,785, and the same 46
+iterations of the initial solution). At ss it took 1,192 s, 415 s of it in the initial solution, where
+KLU falls back to dynamic gmin stepping after 100 direct iterations. Nothing
+was cut, because the transient grows in step with the accesses and the
+initial solution is the one of the old pattern.
+
+## No hold margin at the retention level
+
+The retention rows draw the mismatch of every cell in two samples at each
+corner, but no bench measured how close the weakest cell comes to losing its
+state at the level that the header settles at in sleep (0.90 V at sf,
+0.94 V at ss). cell_hold now measures it. Its first deck is the header
+asleep with the 256 cells of the array on vdda, wordlines low and bitlines at
+VDD as the precharge holds them in sleep, and an operating point of that deck
+gives the level of the sample's draw (1.19 V at tt, 0.94 V at ss, 1.40 V at
+ff, 0.90 V at sf and 1.10 V at fs with nominal devices, as macro_retention
+settles). Its second deck holds vdda at that level and sweeps the cell's
+butterfly, whose largest square `measure/snm.py` takes. The measurement
+fails a run in which any cell of the array holds its state by less than half
+the level, because a cell at its metastable point would pull vdda down.
+
+The project's own row hold_margin asks for at least 100 mV, the read
+margin's limit, on the worst of 30 samples at every corner (schematic cell
+and header, `signoff sim signoff/sram16x16.toml cell_hold --corner
+tt,ss,ff,sf,fs --samples 30`), and `make hold` runs 100 samples a corner:
+
+| corner | array level, 30 samples | hold margin, worst of 30 | mean and sigma of 30 |
+|---|---|---|---|
+| tt | 1,168 to 1,203 mV | 449.8 mV | 480.4 and 15.7 mV |
+| ss | 918 to 953 mV | 328.1 mV | 358.4 and 16.5 mV |
+| ff | 1,376 to 1,410 mV | 533.9 mV | 557.8 and 11.1 mV |
+| sf | 876 to 911 mV | 234.4 mV | 264.4 and 16.5 mV |
+| fs | 1,073 to 1,110 mV | 412.1 mV | 441.5 and 12.3 mV |
+
+With 100 samples at sf the worst is 221.9 mV (sample 99, at a level of
+899.8 mV), the mean 260.2 mV and the sigma 15.4 mV. The weakest of the
+array's 256 cells sits near 2.9 sigma, about 215 mV on those figures, and
+4.5 sigma would still leave 191 mV.
+
+ngspice gives each kit device its mismatch in the order of the deck, from
+the sample's seed. In a first version the cell under test was the first
+device of the second deck, so it took the draw of the header in the first,
+and its margin followed the level's spread with a slope of about 1 mV/mV. The
+header now comes first in both decks, so the cell takes the draw of the
+array's first cell, which the `delvto` of its devices confirms, and the slope
+fell to 0.5 to 0.7 mV/mV.
+
+The same rule is why the weakest sample cannot be placed in the retention
+benches. A draw belongs to a position in a deck and a seed, not to a cell:
+the weakest sample of cell_hold (sf, sample 18, seed 18) is the draw of the
+devices that follow the header's five. The retention rows run seeds 1 and 2,
+a deck may not set a seed or a device's draw, and in macro_retention the
+kit buffers that drive the macro's inputs come before the macro in the deck,
+so no cell of the drawn array ever takes that draw. Typing the six
+threshold shifts into a copy of the bitcell would put a cell in the bench that
+is not the drawn array's and would hold only for the run it was read from.
+The nearest honest check is the pair of rows that exists now: hold_margin on
+the cell at the level of its own array, 30 samples at every corner in CI and
+100 with `make hold`, and the retention rows on every cell of the drawn
+array, 512 cells a corner in macro_retention and 512 more in
+macro_retention_complement.
+
+## Model's split and offset against the transistors'
+
+The model's split was the cell's read current over the bitline capacitance
+from the wordline's 90 % point to se. It gave 379 to 792 mV where macro_read
+measures 679 to 993 mV on the extracted column, a ratio of 0.45 to 0.98, and
+made ff its second-worst corner where the transistors make it the best,
+because it dropped the current that flows while the wordline rises and the
+wordline-to-se gap of each corner. The model bench's row-path deck now
+carries the extracted column as column 0 on the wordline that the decoder
+drives, with the other fifteen columns as their devices and extracted wire,
+so the column's bitlines integrate the cell current under the simulated
+wordline until the simulated se. The model takes that split at the row
+path's se time as an equivalent discharge at the read current, which starts
+T_WL_SPLIT_NS after the clock pin, so its split still follows se when the
+chain moves it. On macro_read's sequence (the model bench at each corner):
+
+| corner | model | transistors, extracted column | error |
+|---|---|---|---|
+| tt | 936.9 mV | 892.0 mV | 5.0 % |
+| ss | 787.4 mV | 752.5 mV | 4.6 % |
+| ff | 1,141.1 mV | 992.7 mV | 14.9 % |
+| sf | 714.7 mV | 679.4 mV | 5.2 % |
+| fs | 860.5 mV | 810.0 mV | 6.2 % |
+
+The model is the larger at every corner, because the row-path deck's
+wordline rises a few picoseconds earlier than the macro's. At ff the split
+grows by about 9 mV for each picosecond of wordline-to-se gap, the deck's
+wordline crosses half supply 12 ps earlier than the macro's on a read of
+row 0 (4 ps in wl_en, 8 ps in the decoder), and the macro's own five reads of
+macro_read spread from 993 to 1,120 mV. Part of that spread is the 100 ps
+maximum step of every bench: the row-path deck at ff with a 20 ps step moved
+the clock-to-wordline delay from 1.095 ns to 1.022 ns and its split from
+1,138 mV to 1,081 mV. The 15 % row is met at ff with 0.06 % to spare.
+
+The model's offset stays the nominal amplifier's from its block run, because
+the sign-off tool draws mismatch only through a row's samples and the model
+bench has none. A read whose split at se is below that offset plus 48 mV,
+six times the specification's 8 mV sigma limit, now returns an unknown, and
+sa_offset_sigma judges the sigma on transistors. With the sense-enable chain
+two stages short (the planted fault se_short) the model's split is 2.8 mV at
+tt, 0 mV at ss, 62.4 mV at ff, 1.1 mV at sf and 52.3 mV at fs, so model_split
+fails at every corner.
