@@ -386,8 +386,8 @@ tt,ss,ff,sf,fs --samples 30`), and `make hold` runs 100 samples a corner:
 
 With 100 samples at sf the worst is 221.9 mV (sample 99, at a level of
 899.8 mV), the mean 260.2 mV and the sigma 15.4 mV. The weakest of the
-array's 256 cells sits near 2.9 sigma, about 215 mV on those figures, and
-4.5 sigma would still leave 191 mV.
+512 cells that the two retention samples draw sits near 2.9 sigma, about
+216 mV on those figures, and 4.5 sigma would still leave 191 mV.
 
 ngspice gives each kit device its mismatch in the order of the deck, from
 the sample's seed. In a first version the cell under test was the first
