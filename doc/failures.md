@@ -347,8 +347,8 @@ the 10 ns clock. macro_rw now writes each complement pair (words 2k and
 
 That is 40 accesses for the sixteen words, each read after its own write,
 with every cell still starting at the complement of its first written bit and
-every cell's nodes checked at the end. It reads 0 errors at tt and ss on the
-extracted column. The run grows with its cycles: at tt, side by side with
+every cell's nodes checked at the end. It reads 0 errors at all five corners
+on the extracted column. The run grows with its cycles: at tt, side by side with
 the old pattern while six other simulations shared the eight cores, it took
 975 s of CPU against 794 s (6,013 time points against 4,785, and the same 46
 iterations of the initial solution). At ss it took 1,192 s, 415 s of it in the initial solution, where
