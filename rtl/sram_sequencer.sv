@@ -45,8 +45,7 @@ module sram_sequencer (
   logic clk_d;
   logic clk_d2;
   logic clk_any;
-  logic [15:0] din_stage1;
-  logic [15:0] din_stage2;
+  logic [15:0] din_stage;
   logic [15:0] din_delayed;
   logic precharge_enable;
   logic wl_gate;
@@ -61,12 +60,12 @@ module sram_sequencer (
   // Delay control inputs
   // One delay cell on each control input outlasts the clock buffer's
   // insertion delay, so the SoC may change the inputs at the clk edge.
-  sky130_fd_sc_hd__dlymetal6s6s_1 cs_input_delay    (.A(cs),    .X(cs_in));
-  sky130_fd_sc_hd__dlymetal6s6s_1 we_input_delay    (.A(we),    .X(we_in));
-  sky130_fd_sc_hd__dlymetal6s6s_1 sleep_input_delay (.A(sleep), .X(sleep_in));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 cs_input_delay    (.A(cs),    .X(cs_in));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 we_input_delay    (.A(we),    .X(we_in));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_input_delay (.A(sleep), .X(sleep_in));
 
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_input_delays
-    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
   end
 
   // Reset synchronizer
@@ -175,13 +174,12 @@ module sram_sequencer (
   // Latch write data
   // The latches close at the rising edge and open only once clk_d2 has
   // fallen, after wen, so new data never reaches a cell still being written.
-  // Each din bit passes three delay cells first, which outlast the clock
+  // Each din bit passes two delay cells first, which outlast the clock
   // buffer and clk_any at every corner, so the SoC may change din at the
   // clk edge.
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_input_delays
-    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay0 (.A(din[bit_index]),        .X(din_stage1[bit_index]));
-    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay1 (.A(din_stage1[bit_index]), .X(din_stage2[bit_index]));
-    sky130_fd_sc_hd__dlymetal6s6s_1 input_delay2 (.A(din_stage2[bit_index]), .X(din_delayed[bit_index]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay0 (.A(din[bit_index]),        .X(din_stage[bit_index]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay1 (.A(din_stage[bit_index]),  .X(din_delayed[bit_index]));
   end
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches

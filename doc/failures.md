@@ -343,9 +343,13 @@ close through the clock buffer and an or2_1 that drives all seventeen
 latches, 0.9 ns after the clk pin in simulation at ss.
 
 Fix: every data input passes hand-placed delay cells ahead of the sequencer's
-logic (one on cs, we, sleep and each address bit, three on each din bit), and
-clk_any comes from an or2_4. The constraints give a minimum input delay of
-zero and a maximum of the period less a 2.5 ns setup. rst_n is left out as
+logic (one clkdlybuf4s50_1 on cs, we, sleep and each address bit, two on each
+din bit), and clk_any comes from an or2_4. The constraints give a minimum
+input delay of zero and a maximum of the period less a 2.5 ns setup. Three
+dlymetal6s6s_1 on each din bit worked too, but their 660 transistors made
+every macro run a seventh larger. A 2.0 ns setup stopped the flow in clock
+tree synthesis (ODB-0373), where setup repair tried to clone a gate onto a
+kept predecode net, so the datasheet states 2.5 ns. rst_n is left out as
 an asynchronous input. macro_rw drives each input only from the setup time
 before its edge to the hold time after it.
 
@@ -363,10 +367,11 @@ Two things were tried first and not kept:
   also reached the write drivers together with wen at ss, where the latches
   settle din_q before the edge.
 
-The slow Liberty rates the delay cells two to three times slower than the
-kit's models simulate at ss, at 0 C and at 100 C alike (dlygate4sd3_1 1.05
-against 0.41 ns falling, dlymetal6s6s_1 0.70 against 0.41 ns), so OpenSTA's
-setup is the pessimistic side and the transistor benches set the hold margin.
+The slow Liberty rates the delay cells up to two and a half times slower
+than the kit's models simulate at ss, at 0 C and at 100 C alike (falling,
+dlygate4sd3_1 1.05 against 0.41 ns, dlymetal6s6s_1 0.70 against 0.41 ns,
+clkdlybuf4s50_1 0.66 against 0.50 ns), so OpenSTA's setup is the pessimistic
+side and the transistor benches set the hold margin.
 
 ## Wake timed by a count of clock edges
 
