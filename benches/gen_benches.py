@@ -250,21 +250,19 @@ def header(title):
 
 
 def cell_ic(words):
-    """Starting state of the cells of the rows in words, as a hint on q.
+    """Initial state of the cells of the rows in words, both nodes of each cell.
 
-    An .ic clears its node's matrix row in every iteration of the initial
-    solution, which on the whole macro cost about 2.5 s an iteration with
-    both nodes of 256 cells set (130 s of macro_read at tt). A .nodeset on q
-    alone acts only while the solution is being fixed, and the cells still
-    settle at their words (56 s at tt; 55 s for macro_rw at ss, against
-    152 s). The measurement checks every cell in the initial solution, so a
-    cell that settles wrong or undecided fails the run.
+    With q alone set, the operating point of the macro on the extracted column
+    missed direct convergence and took about 350 iterations of gmin stepping;
+    with both nodes set it converges in about 70. Every .ic node costs time in
+    every iteration, so only the rows in words are set.
     """
     lines = []
     for row, word in sorted(words.items()):
         for bit in range(BITS):
-            level = "{vdd}" if bit_of(word, bit) else "0"
-            lines.append(f".nodeset v(xdut.xcol{bit}.q{row})={level}")
+            one = bit_of(word, bit)
+            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xcol{bit}.q{row})={q} v(xdut.xcol{bit}.qb{row})={qb}")
     return lines
 
 
