@@ -19,6 +19,7 @@ macro/column.sp macro/sram16x16.sp &: macro/gen_netlists.py
 
 # Whole-macro testbenches
 BENCH_DECKS := benches/macro_rw.sp benches/macro_read.sp benches/macro_power.sp \
+	benches/macro_power_words.sp \
 	benches/macro_retention.sp benches/macro_retention_complement.sp \
 	benches/macro_wake_slow.sp
 

@@ -418,6 +418,30 @@ def macro_read(netlist_path):
     return "\n".join(lines)
 
 
+def power_deck(netlist_path, title, stimulus, start):
+    """Average power of both macro supplies over the last eight whole cycles."""
+    last = len(stimulus.cycles)
+    start_ns = stimulus.edge_ns(last - 8)
+    stop_ns = stimulus.edge_ns(last)
+    measures = [
+        f"meas tran core_current avg i(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        f"meas tran array_current avg i(vdd_array) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        f"meas tran supply_volts avg v(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
+        "let power = -(core_current + array_current) * supply_volts * 1e6",
+        "echo \"power_uw = $&power\"",
+    ]
+    nodes = save_list(["v(vdd)", "i(vdd)", "i(vdd_array)"])
+    lines = header(title)
+    lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
+    lines += ["", "* sequencer ready after a completed reset"]
+    lines += sequencer_ic(netlist_path, READY_STATE)
+    lines += ["", "* cells of the rows that the pattern uses, and the others at the pattern"]
+    lines += cell_ic(start)
+    lines += control(stimulus, nodes, measures, save_list()) + start_lines(start)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def macro_power(netlist_path):
     # Start ready, as after a completed reset
     stimulus = Stimulus(POWER_PERIOD_NS)
@@ -428,30 +452,28 @@ def macro_power(netlist_path):
         stimulus.write(0, word)
         stimulus.read(0, word)
         word = ~word & MASK
-    last = len(stimulus.cycles)
-
-    # Average over the last eight whole cycles, on both macro supplies.
-    start_ns = stimulus.edge_ns(last - 8)
-    stop_ns = stimulus.edge_ns(last)
-    measures = [
-        f"meas tran core_current avg i(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
-        f"meas tran array_current avg i(vdd_array) from={start_ns:.4f}n to={stop_ns:.4f}n",
-        f"meas tran supply_volts avg v(vdd) from={start_ns:.4f}n to={stop_ns:.4f}n",
-        "let power = -(core_current + array_current) * supply_volts * 1e6",
-        "echo \"power_uw = $&power\"",
-    ]
 
     start = {row: stored_word(row) for row in range(ROWS)} | {0: ~READ_WORD & MASK}
-    nodes = save_list(["v(vdd)", "i(vdd)", "i(vdd_array)"])
-    lines = header("macro_power: alternating reads and writes of opposite data")
-    lines += drivers(stimulus, stimulus.clock_pwl()) + [""] + macro_instance()
-    lines += ["", "* sequencer ready after a completed reset"]
-    lines += sequencer_ic(netlist_path, READY_STATE)
-    lines += ["", "* word 0 starts at the complement of its first write, the others at the pattern"]
-    lines += cell_ic(start)
-    lines += control(stimulus, nodes, measures, save_list()) + start_lines(start)
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return power_deck(netlist_path, "macro_power: alternating reads and writes of opposite data",
+                      stimulus, start)
+
+
+def macro_power_words(netlist_path):
+    # Start ready, as after a completed reset
+    stimulus = Stimulus(POWER_PERIOD_NS)
+
+    # Write word 0 with 5555 and AAAA in turn and read words 1 and 2 between
+    # the writes, so every write flips 16 cells, every read flips 16 dout bits
+    # and the address changes at every edge.
+    for _ in range(3):
+        stimulus.write(0, 0x5555)
+        stimulus.read(1, 0xAAAA)
+        stimulus.write(0, 0xAAAA)
+        stimulus.read(2, 0x5555)
+
+    start = {row: stored_word(row) for row in range(ROWS)} | {0: 0xAAAA, 1: 0xAAAA, 2: 0x5555}
+    return power_deck(netlist_path, "macro_power_words: writes of word 0 between reads of words 1 and 2",
+                      stimulus, start)
 
 
 # Slave-latch storage node of each kit flop; Q follows it
@@ -633,6 +655,7 @@ def main():
     netlist = here.parent / "build" / "flow" / "sram_sequencer.spice"
     for name, text in (("macro_rw", macro_rw(netlist)), ("macro_read", macro_read(netlist)),
                        ("macro_power", macro_power(netlist)),
+                       ("macro_power_words", macro_power_words(netlist)),
                        ("macro_retention", macro_retention(netlist, 0)),
                        ("macro_retention_complement", macro_retention(netlist, 1)),
                        ("macro_wake_slow", macro_wake_slow(netlist))):

@@ -297,6 +297,27 @@ def bitline_split(waves, reads, vdd):
     return min(splits)
 
 
+def bitline_swing(waves, reads, vdd):
+    """Largest drop below vdd of the bitline that a read discharges, over every read.
+
+    The falling bitline is bl for a 0 and blb for a 1, and its lowest level is
+    taken from the read's clock edge to the next rising edge.
+    """
+    time = waves["time"]
+    swings = []
+    for scheduled, _, word, _ in reads:
+        edge = clock_edge(waves, scheduled, vdd)
+        inside = (time >= edge) & (time <= window_end(waves, edge, vdd))
+        if not np.any(inside):
+            raise MeasureError(f"no samples in the read at {scheduled} ns")
+        for bit in range(BITS):
+            node = f"xdut.xcol{bit}.{'blb' if (word >> bit) & 1 else 'bl'}"
+            swings.append(vdd - float(np.min(wave(waves, node)[inside])))
+    if not swings:
+        raise MeasureError("no read for the swing")
+    return max(swings)
+
+
 def settle_time(time, values, start, stop, vdd):
     """Last time in (start, stop) that values entered the 10 to 90 % band of its final rail."""
     final = value_at(time, values, stop) > vdd / 2
@@ -394,7 +415,7 @@ def run_arguments(parser, argv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "steps", "inputs"])
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "swing", "steps", "inputs"])
     args = run_arguments(parser, argv)
 
     try:
@@ -422,6 +443,10 @@ def main(argv=None):
             print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
         if "split" in args.figures:
             print(f"split_mv = {bitline_split(waves, reads, args.vdd) * 1e3:.2f}")
+        if "swing" in args.figures:
+            swing = bitline_swing(waves, reads, args.vdd)
+            print(f"swing_mv = {swing * 1e3:.2f}")
+            print(f"swing_pct = {swing / args.vdd * 100:.2f}")
         if "steps" in args.figures:
             wordline, precharge = step_margins(waves, reads, args.vdd)
             print(f"wl_margin_ns = {wordline * 1e9:.4f}")

@@ -42,6 +42,28 @@ def test_split_smallest_in_last_read():
     assert macro_waves.bitline_split(waves, reads, VDD) == pytest.approx(0.09, abs=0.002)
 
 
+def test_swing_worst_in_first_timed_read():
+    waves, reads = load("macro_swing_first")
+    assert macro_waves.bitline_swing(waves, reads, VDD) == pytest.approx(1.2, abs=0.002)
+
+
+def test_swing_worst_in_last_read():
+    waves, reads = load("macro_swing_last")
+    assert macro_waves.bitline_swing(waves, reads, VDD) == pytest.approx(1.1, abs=0.002)
+
+
+def test_swing_equals_split_when_the_bitline_stops_at_se():
+    waves, reads = load("macro_early")
+    assert macro_waves.bitline_swing(waves, reads, VDD) == pytest.approx(0.2, abs=0.002)
+
+
+def test_swing_without_bitline_fails():
+    waves, reads = load("macro_swing_first")
+    del waves["v(xdut.xcol7.blb)"]
+    with pytest.raises(macro_waves.MeasureError, match="no wave for xdut.xcol7.blb"):
+        macro_waves.bitline_swing(waves, reads, VDD)
+
+
 def test_clean_run_has_no_errors():
     waves, reads = load("macro_early")
     assert macro_waves.read_errors(waves, reads, VDD) == 0
@@ -91,6 +113,15 @@ def test_command_line_prints_figures():
     assert "errors = 0" in result.stdout
     assert "access_ns = 3.0" in result.stdout
     assert "split_mv = 120" in result.stdout
+
+
+def test_command_line_prints_swing_in_percent():
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "measure" / "macro_waves.py"), "swing",
+         "--dir", str(CASES / "macro_swing_last"), "--vdd", str(VDD)],
+        capture_output=True, text=True, check=True)
+    assert "swing_mv = 1100.00" in result.stdout
+    assert "swing_pct = 61.11" in result.stdout
 
 
 def test_command_line_fails_without_waves(tmp_path):

@@ -59,8 +59,13 @@ def read_columns(words, dout_delays, missing=None, wrong=None):
     return columns
 
 
-def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None):
-    """words: one word a read; dout_delays[read][bit]: ns after the edge."""
+def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None,
+          swings=None, high_dip=0.0):
+    """words: one word a read; dout_delays[read][bit]: ns after the edge.
+
+    With swings, the low side falls on from the split to swings[read][bit]
+    below VDD 0.3 ns after se, and the high side dips by high_dip there.
+    """
     reads = read_columns(words, dout_delays, missing, wrong)
     columns = {"v(clk)": reads.pop("v(clk)"), "v(ready)": reads.pop("v(ready)")}
     columns["v(xdut.se)"] = ramp_wave(
@@ -75,7 +80,12 @@ def build(words, dout_delays, splits, se_delay_ns=1.5, missing=None, wrong=None)
             drop = splits[read][bit]
             low_true = not (word >> bit) & 1
             target = true_changes if low_true else complement_changes
-            target += [(edge + se_delay_ns - 0.5, VDD - drop), (edge + 10.5, VDD)]
+            other = complement_changes if low_true else true_changes
+            target.append((edge + se_delay_ns - 0.5, VDD - drop))
+            if swings is not None:
+                target.append((edge + se_delay_ns + 0.3, VDD - swings[read][bit]))
+                other += [(edge + se_delay_ns + 0.3, VDD - high_dip), (edge + 10.5, VDD)]
+            target.append((edge + 10.5, VDD))
         columns[f"v(xdut.xcol{bit}.bl)"] = ramp_wave(VDD, true_changes)
         columns[f"v(xdut.xcol{bit}.blb)"] = ramp_wave(VDD, complement_changes)
     return sample(columns)
@@ -175,8 +185,28 @@ def main():
     logic.mkdir(exist_ok=True)
     write_waves(logic / "waves.txt", build(words, uniform(2.0), uniform(0.2)))
     write_log(logic / "run.log", words, logic=0.7)
+
+    # Bitline swing: 1.2 V on bit 4 of the first timed read, 0.9 V elsewhere,
+    # and the high side dips by 1.0 V, more than most low sides fall.
+    swings = [[0.9] * BITS for _ in EDGES_NS]
+    swings[1][4] = 1.2
+    first = here / "macro_swing_first"
+    first.mkdir(exist_ok=True)
+    write_waves(first / "waves.txt", build(words, uniform(2.0), uniform(0.2), swings=swings,
+                                           high_dip=1.0))
+    write_log(first / "run.log", words)
+
+    # The same with the largest swing, 1.1 V, on bit 11 of the last read.
+    swings = [[0.9] * BITS for _ in EDGES_NS]
+    swings[1][4] = 1.0
+    swings[2][11] = 1.1
+    last = here / "macro_swing_last"
+    last.mkdir(exist_ok=True)
+    write_waves(last / "waves.txt", build(words, uniform(2.0), uniform(0.2), swings=swings,
+                                          high_dip=1.0))
+    write_log(last / "run.log", words)
     print("wrote macro_early, macro_late, macro_wrong_bit, macro_missing_edge, macro_undecided, "
-          "macro_logic_undecided")
+          "macro_logic_undecided, macro_swing_first, macro_swing_last")
 
 
 if __name__ == "__main__":
