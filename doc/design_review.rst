@@ -336,9 +336,10 @@ found by seq_sim itself. No whole-macro simulation was part of the review.
        seq_sim's order assertions at tt.
    * - Q10
      - low
-     - precharge_latch holds by 0.11 ns at the fast corner, because
-       clock_any_gate is an or2_1 driving 17 latch gates.
-     - None yet. A stronger gate (or2_4) would widen it.
+     - precharge_latch held by 0.11 ns at the fast corner, because an
+       or2_1 of the clock buffer drove 17 latch gates.
+     - latch_gate, a nor2_2 of the clk pin and clk_d2, drives the latches.
+       OpenSTA gives the precharge latch 0.357 ns of hold at the fast corner.
      - logic_hold_slack on seq_flow.
    * - Q11
      - low

@@ -26,12 +26,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Latch clock of the precharge and data latches
-# clk_any rises with clk_buf and falls with clk_d2, so the latches close through
-# the A pin alone. The B arc only opens them, and what they pass goes out on
-# unconstrained outputs, so it is disabled. Through it the hold check closes
-# the latches 4 ns late. A generated clock on the gate does the same, but in
-# the flow's two-corner timing run its latency mixes the corners.
-set_disable_timing -from B -to X [get_cells clock_any_gate]
+# latch_open falls with the clk pin and rises with clk_d2, so the latches close
+# through the A pin alone. The B arc only opens them, and what they pass goes
+# out on unconstrained outputs, so it is disabled. Through it the hold check
+# closes the latches 4 ns late. A generated clock on the gate does the same,
+# but in the flow's two-corner timing run its latency mixes the corners.
+set_disable_timing -from B -to Y [get_cells latch_gate]
 
 # Detector output
 # vdda_ok rises once the array supply has recovered, at any time in the

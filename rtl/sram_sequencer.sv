@@ -44,8 +44,7 @@ module sram_sequencer (
   logic [3:0] late_chain;
   logic clk_d;
   logic clk_d2;
-  logic clk_any;
-  logic [15:0] din_stage;
+  logic latch_open;
   logic [15:0] din_delayed;
   logic precharge_enable;
   logic wl_gate;
@@ -59,13 +58,15 @@ module sram_sequencer (
 
   // Delay control inputs
   // One delay cell on each control input outlasts the clock buffer's
-  // insertion delay, so the SoC may change the inputs at the clk edge.
-  sky130_fd_sc_hd__clkdlybuf4s50_1 cs_input_delay    (.A(cs),    .X(cs_in));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 we_input_delay    (.A(we),    .X(we_in));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 sleep_input_delay (.A(sleep), .X(sleep_in));
+  // insertion delay, so the SoC may change the inputs at the clk edge. The
+  // dlygate4sd3_1 gives the delay of a clkdlybuf4s50_1 for about three
+  // quarters of its switching energy.
+  sky130_fd_sc_hd__dlygate4sd3_1 cs_input_delay    (.A(cs),    .X(cs_in));
+  sky130_fd_sc_hd__dlygate4sd3_1 we_input_delay    (.A(we),    .X(we_in));
+  sky130_fd_sc_hd__dlygate4sd3_1 sleep_input_delay (.A(sleep), .X(sleep_in));
 
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : address_input_delays
-    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
+    sky130_fd_sc_hd__dlygate4sd3_1 input_delay (.A(addr[bit_index]), .X(addr_in[bit_index]));
   end
 
   // Reset synchronizer
@@ -163,27 +164,29 @@ module sram_sequencer (
   sky130_fd_sc_hd__dlygate4sd3_1  late_delay1 (.A(late_chain[0]), .X(late_chain[1]));
   sky130_fd_sc_hd__clkdlybuf4s25_1 late_delay2 (.A(late_chain[1]), .X(clk_d2));
 
+  // Open the latches
+  // latch_open is high only while the clk pin and clk_d2 are both low. It
+  // takes the pin ahead of the clock buffer, so the latches close one gate
+  // after the rising edge, and they open only once clk_d2 has fallen, after
+  // wl_en and wen. A nor2_2 drives the seventeen latch gates.
+  sky130_fd_sc_hd__nor2_2 latch_gate (.A(clk), .B(clk_d2), .Y(latch_open));
+
   // Latch precharge enable
-  // The latch is open only while clk_buf and clk_d2 are both low, so a wake
-  // reaches pre_n at the next cycle and never cuts a pulse. Reset enters
-  // through D and not as a clear, so a reset during a write lets wen fall
-  // before the precharge returns.
-  sky130_fd_sc_hd__or2_4 clock_any_gate (.A(clk_buf), .B(clk_d2), .X(clk_any));
-  sky130_fd_sc_hd__dlxtn_1 precharge_latch (.D(awake & reset_n), .GATE_N(clk_any), .Q(precharge_enable));
+  // A wake reaches pre_n at the next cycle and never cuts a pulse. Reset
+  // enters through D and not as a clear, so a reset during a write lets wen
+  // fall before the precharge returns.
+  sky130_fd_sc_hd__dlxtp_1 precharge_latch (.D(awake & reset_n), .GATE(latch_open), .Q(precharge_enable));
 
   // Latch write data
-  // The latches close at the rising edge and open only once clk_d2 has
-  // fallen, after wen, so new data never reaches a cell still being written.
-  // Each din bit passes two delay cells first, which outlast the clock
-  // buffer and clk_any at every corner, so the SoC may change din at the
-  // clk edge.
+  // New data never reaches a cell still being written. Each din bit passes
+  // one delay cell first, which outlasts latch_gate at every corner, so the
+  // SoC may change din at the clk edge.
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_input_delays
-    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay0 (.A(din[bit_index]),        .X(din_stage[bit_index]));
-    sky130_fd_sc_hd__clkdlybuf4s50_1 input_delay1 (.A(din_stage[bit_index]),  .X(din_delayed[bit_index]));
+    sky130_fd_sc_hd__dlygate4sd3_1 input_delay (.A(din[bit_index]), .X(din_delayed[bit_index]));
   end
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
-    sky130_fd_sc_hd__dlxtn_1 data_latch (.D(din_delayed[bit_index]), .GATE_N(clk_any), .Q(din_q[bit_index]));
+    sky130_fd_sc_hd__dlxtp_1 data_latch (.D(din_delayed[bit_index]), .GATE(latch_open), .Q(din_q[bit_index]));
   end
 
   // Gate access strobes

@@ -20,7 +20,7 @@ sixteen cells with its precharge, write driver and sense amplifier is drawn.
 
 | pin | direction | function |
 |---|---|---|
-| clk | in | a rising edge starts the access that cs and we request; it drives one clock buffer inside the macro |
+| clk | in | a rising edge starts the access that cs and we request; it drives a clock buffer and the gate that closes the write-data latches |
 | rst_n | in | reset, asserted asynchronously and released through a two-flop synchronizer; hold it low from power-up until the clock runs |
 | cs | in | access request, sampled at the rising edge, ignored while ready is low |
 | we | in | 1 writes din, 0 reads |

@@ -342,12 +342,14 @@ by 0.32 ns (ff_n40C_1v95), 0.45 ns (tt_025C_1v80) and 0.69 ns
 close through the clock buffer and an or2_1 that drives all seventeen
 latches, 0.9 ns after the clk pin in simulation at ss.
 
-Fix: every data input passes hand-placed delay cells ahead of the sequencer's
-logic (one clkdlybuf4s50_1 on cs, we, sleep and each address bit, two on each
-din bit), and clk_any comes from an or2_4. The constraints give a minimum
-input delay of zero and a maximum of the period less a 2.5 ns setup. Three
-dlymetal6s6s_1 on each din bit worked too, but their 660 transistors made
-every macro run a seventh larger. A 2.0 ns setup stopped the flow in clock
+Fix: every data input passes a hand-placed delay cell ahead of the
+sequencer's logic, and the data latches close through one gate on the clk pin
+(first two clkdlybuf4s50_1 on each din bit and one on each control input,
+with the latches on an or2_4 of the clock buffer, until the active power of
+those cells was found, below). The constraints give a minimum input delay of
+zero and a maximum of the period less a 2.5 ns setup. Three dlymetal6s6s_1 on
+each din bit worked too, but their 660 transistors made every macro run a
+seventh larger. A 2.0 ns setup stopped the flow in clock
 tree synthesis (ODB-0373), where setup repair tried to clone a gate onto a
 kept predecode net, so the datasheet states 2.5 ns. rst_n is left out as
 an asynchronous input. macro_rw drives each input only from the setup time
@@ -545,3 +547,43 @@ sa_offset_sigma judges the sigma on transistors. With the sense-enable chain
 two stages short (the planted fault se_short) the model's split is 2.8 mV at
 tt, 0 mV at ss, 62.4 mV at ff, 1.1 mV at sf and 52.3 mV at fs, so model_split
 fails at every corner.
+
+## Active power of the input delay cells
+
+The input hold fix above put 39 clkdlybuf4s50_1 on the inputs and an or2_4 on
+the latch clock, merged with the wake detector without a run of macro_power.
+Each delay cell switches about 53 fJ on a rising and a falling edge at tt, and
+a din bit toggles two of them at each change. macro_power at tt, with each
+block fed from a supply of its own (a copy of the deck, not kept), on the
+commits between the release that gave 349 uW and the one that showed the
+fault, in uW:
+
+| commit | sequencer | columns | se chain | decoder | array | total |
+|---|---|---|---|---|---|---|
+| 9b4212d | 150.2 | 158.4 | 25.0 | 10.1 | 5.6 | 349.3 |
+| 3d9e5bd, inputs a hold time after each edge | 160.8 | 158.2 | 25.0 | 10.2 | 5.4 | 359.6 |
+| 06c2422, latches, delay cells and or2_4 | 178.8 | 158.2 | 25.0 | 10.2 | 5.1 | 377.3 |
+| 9573eaf, wake detector branch | 147.7 | 158.9 | 25.0 | 10.2 | 5.5 | 347.3 |
+| c455b26, merge of both | 176.9 | 158.6 | 24.9 | 10.2 | 4.7 | 375.3 |
+| e2b3947 | 170.5 | 158.6 | 24.9 | 10.2 | 5.5 | 369.7 |
+
+The sequencer's share rose by about 20 to 29 uW with the delay cells and the
+or2_4. On this machine macro_power on e2b3947 gave 369.7 uW and its variant
+with reads of other words (macro_power_words) 379.8 uW, both within the
+400 uW row. A figure of 443 uW for the same deck, reported once, was not
+reproduced here, and the flow wrote the same routed netlist at every run.
+
+Fix: each input passes one dlygate4sd3_1 (about 38.5 fJ an edge pair at tt,
+for the same 0.39 ns), and the data and precharge latches are dlxtp_1 opened
+by latch_gate, a nor2_2 of the clk pin and clk_d2. The latches then close one
+gate after the pin's edge instead of after the clock buffer and the or2_4.
+One dlygate4sd3_1 (0.37 ns at ss on the kit's models) would not outlast the
+0.44 ns of the clock buffer and a clock gate, as found for the flops above,
+but it outlasts a single gate on the pin. macro_power is 356.2 uW and
+macro_power_words 364.9 uW at tt. OpenSTA finds the precharge latch's hold at
+0.357 ns at the fast corner, where the or2_1 of an earlier release left
+0.11 ns.
+
+The clk pin's net driving the nor2 first stopped the flow in clock tree
+synthesis (ODB-0370), which tried to build a tree on it. The clock tree hook
+now skips that net as it skips the hand-placed clock nets.
