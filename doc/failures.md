@@ -74,8 +74,8 @@ crossings (cell_snm, 30 samples) where the plan assumed 15 uA at ss, and the
 extracted bitline carries 12 fF of wire where the plan assumed 35 fF of load.
 se fires 0.15 to 0.3 ns after the wordline, and the low bitline keeps falling
 for about 0.5 ns after the cut, to about 0.15 V at sf. The split is far above
-the 100 mV row, so the chain was left as it is. The larger swing costs read
-energy, which macro_power measures (339 uW at tt against 400 uW).
+the 100 mV row, so the chain was left as it is. The swing that follows is the
+subject of "Read that is not partial-swing", below.
 
 ## Retention level spread wider than its band
 
@@ -587,3 +587,61 @@ macro_power_words 364.9 uW at tt. OpenSTA finds the precharge latch's hold at
 The clk pin's net driving the nor2 first stopped the flow in clock tree
 synthesis (ODB-0370), which tried to build a tree on it. The clock tree hook
 now skips that net as it skips the hand-placed clock nets.
+
+## Read that is not partial-swing
+
+The falling bitline of a read drops by 84 to 97 % of vdd over the five
+corners (read_swing on macro_read, extracted column, on e2b3947), against
+the project's row of at most 50 %, which keeps the low bitline above half of
+vdd. The cell reads 64 to 174 uA, se fires 0.15 to 0.3 ns after the
+wordline, and the 1 um cut device with the 6 um series PMOS takes about
+0.4 ns more to pull the selected wordline down, so the bitline keeps falling.
+The swing is most of a read's energy in the columns. The row stays open in
+the pending list with its figures.
+
+Attempt 1, a replica row timing se: a copy of a selected row (a NAND3 copy
+and a 1.5 um wordline driver) whose 16 cell copies discharge a replica
+bitline with a 3 um PMOS restore, driving a 40/10 um se inverter, with a
+12 um wordline driver, a 6 um series cut PMOS and an 8 um cut NMOS. On
+macro_read with the sequencer change above (100 ps maximum step) the swing
+was 45.3 % at tt, 43.8 % at ss, 46.5 % at ff, 46.1 % at sf and 42.9 % at fs,
+with a split of 184 to 248 mV and 2.12 ns of access at tt. It was not kept:
+- At the ff crossing at 0 C and 1.98 V the swing was 52.0 %.
+- The se chain's share of macro_power at tt rose from 24.9 to 42.9 uW and the
+  columns' fell by 6.4 uW, so the active power rose by about 13 uW.
+- On the earlier sequencer the model's split differed from the transistors'
+  by 79 % at tt and 70 % at ss (model_split_agreement, at most 15 %).
+- With a 20 ps maximum step macro_read at tt gave a split of 301 mV and a
+  swing of 47.3 %, against 235 mV and 45.3 % with the benches' 100 ps, so a
+  wordline pulse of a few hundred picoseconds is not resolved by the
+  benches' step.
+
+Attempt 2, a faster cut and an earlier se within the chain as it is: an
+8 um cut NMOS in each row driver, the read-stack copies of both slow stages
+at 1.25 times the cell (0.52 um access, 1.04 um pull-down), gate loads of
+0.42/0.3 and 0.42/0.15 um in place of 1/1, and the se driver at 24/12 um
+after a 7/3.5 um stage. macro_read (100 ps maximum step, on e2b3947's
+sequencer) gave:
+
+| corner | swing | split at se | access |
+|---|---|---|---|
+| tt | 46.8 % | 210 mV | 2.130 ns |
+| ss | 41.5 % | 121 mV | 2.998 ns |
+| ff | 49.7 % | 321 mV | 1.615 ns |
+| sf | 42.9 % | 189 mV | 2.880 ns |
+| fs | 44.6 % | 204 mV | 2.617 ns |
+
+It was not kept. With the sequencer change above, the model bench's own
+transistor run gave a split of 164 mV at ff and 114 mV at ss against the
+model's 362 and 223 mV, so model_split_agreement rose to 121 % and 95 %
+(at most 15 %). The model takes the split as a linear discharge from the
+wordline to se, which no longer holds when the cut ends the discharge a few
+tens of picoseconds after se. macro_power at tt was 365.1 uW against
+356.2 uW. The swing at ff leaves 0.3 % of vdd to the row, and the first
+attempt's swing moved by 2 % of vdd with the bench's step.
+
+Seven other sizings of the chain were run on macro_read at tt and some at ff
+and ss on the way to attempt 2. Two that moved se earlier took the split at
+ss to 85 and 82 mV, below the 100 mV row, and one that held 202 mV at ss
+left the swing at ff at 53 %. The window between the two rows is a few tens
+of picoseconds of se.
