@@ -93,9 +93,10 @@ Findings of the first review
      - medium
      - A reset during sleep raised ready at once, so the first read ran on a
        cell near the retention level.
-     - Reset clears ready and starts the wake count, as a sampled wake does.
+     - Reset clears ready, which rises only at an edge that finds vdda_ok
+       high, as after a sampled wake.
      - macro_retention_complement ends its power-down by reset; seq_sim
-       checks the wake count after a reset during sleep.
+       checks the edge at which ready rises after a reset during sleep.
    * - R9
      - medium
      - rst_n released near a clock edge could free the flops on different
@@ -475,3 +476,40 @@ before the column was drawn, and the floorplan was changed for each finding.
        lighter bitline makes the kickback larger.
      - Table corrected; column_read prints the dip and its differential part.
      - column_read (``kick_mv``, ``kick_diff_mv``, ``kick_late_mv``).
+
+Findings after release
+----------------------
+
+Each finding below came from a run of the release after the wake detector was
+merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - A1
+     - high
+     - Input delay cells and an or2_4 latch clock added 20 to 29 uW to the
+       sequencer's share of active power.
+     - One dlygate4sd3_1 an input; latches opened by a nor2_2 of clk and
+       clk_d2.
+     - active_power on macro_power, active_power_words on
+       macro_power_words.
+   * - A2
+     - medium
+     - The falling bitline drops by 83 to 96 % of vdd, so the read is not
+       partial-swing.
+     - None kept. Two attempts are in the failures list.
+     - read_swing on macro_read at every corner, open in the pending list.
+   * - A3
+     - low
+     - The documents gave a wake count that no longer exists and no clock for
+       the 200 ns wake.
+     - Wake by vdda_ok described; the datasheet gives the longest clock period
+       for the 200 ns wake.
+     - wake_edges, wake_slow_edges; seq_sim's ready-edge checks.

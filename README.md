@@ -32,13 +32,15 @@ electrical table and the plots.
   |  clock buffer, input and    |  wl_en               |   16 x 16 bitcells on vdda           |
   |  one-hot predecode regs,    |--------------------->| precharge (pre_n)                    |
   |  phase control, reset sync, |  pre_n, sa_pre_n     | write_driver with keepers (wen)      |
-  |  wake counter               |--------------------->| sense_amp, isolated-input latch,     |--> dout[15:0]
+  |  ready on vdda_ok           |--------------------->| sense_amp, isolated-input latch,     |--> dout[15:0]
   |                             |  wen, din_q[15:0]    |   hold latch and driver              |
   |                             |--------------------->|        ^ se                          |
   |                             |  rd_go               |        |                             |
   |                             |-------> se_delay ----+--------+                             |
   |                             |  sleep_q             +--------------------------------------+
   |                             |-------> header: vdd_array -> vdda (switch and diode clamp)
+  |                             |  vdda_sense, vdda_ok
+  |                             |<------> wake_detector: vdda back near vdd
   +-----------------------------+--> ready
 ```
 
@@ -155,7 +157,7 @@ sense amplifier's offset samples and the array supply through both wakes.
 | pin | direction | function |
 |---|---|---|
 | clk | in | a rising edge starts the access that cs and we request |
-| rst_n | in | reset, asserted asynchronously and released through a two-flop synchronizer; ready stays low for the wake count after release; hold it low from power-up |
+| rst_n | in | reset, asserted asynchronously and released through a two-flop synchronizer; ready rises at the third rising edge after release; hold it low from power-up |
 | cs | in | access request, sampled at the rising edge, ignored while ready is low |
 | we | in | 1 writes din, 0 reads |
 | addr[3:0] | in | word address |
@@ -184,9 +186,12 @@ precharge on, and the array supply falls to the clamp level. You may stop the
 clock only after ready has fallen in response to sleep. Stopping it after the
 edge that presents sleep, when that edge also presents an access, leaves the
 macro awake, because sleep is taken at the next edge that requests no access.
-Sampling sleep low at a rising edge turns the switch on at once, and ready
-rises four edges later. A reset during sleep also wakes the macro, and ready
-rises six edges after rst_n is released. A reset asserted during an access
+Sampling sleep low at a rising edge turns the switch on at once and enables
+the wake detector, which raises vdda_ok once the array supply is back near
+vdd. ready rises at the first rising edge that finds vdda_ok high, and the
+first access is served at the next edge. A reset during sleep also wakes the
+macro, and ready rises at the third rising edge after rst_n is released (two
+in the synchronizer and one that finds vdda_ok high). A reset asserted during an access
 ends it: wl_en, wen and rd_go fall first, and the predecode lines and the
 sense-amplifier release follow through a delayed copy of the reset. The word
 being written at that moment is undefined, and every other word keeps its

@@ -46,10 +46,11 @@ dout    ===== last word ====X=== word read at edge n ========
 ready   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 ```
 
-Present cs, we, addr and din before the rising edge and hold them past it. The
-macro's benches change the inputs at the falling edge before the edge that
-samples them and hold them until the next falling edge. A read drives dout
-tacc after the clock pin and keeps it until the next read. A write stores din
+Present cs, we, sleep, addr and din at least 2.5 ns before the rising edge.
+The hold time is 0 ns, so you may change them at the rising edge itself, as
+a flop of your own clocked by the same edge does. A delay cell on each input
+inside the macro outlasts the clock path to its flops and latches. A read
+drives dout tacc after the clock pin and keeps it until the next read. A write stores din
 while the clock is high, and dout keeps the last word read.
 
 Inside the macro the rising edge ends the bitline precharge (pre_n high) and
@@ -72,21 +73,26 @@ dout     ====================X======================
 ## Sleep and wake
 
 ```
-clk      _/‾\_/‾\_/‾\___________ stopped low ___________/‾\_/‾\_/‾\_/‾\_/‾\_
-sleep    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
-ready    ‾‾‾‾‾‾‾\_______________________________________________________/‾‾‾‾
-vdda     ‾‾‾‾‾‾‾‾\___ clamp level ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-                                                        |<- 4 edges ->|
+                                                       wake      ready     first read
+clk      _/‾\_/‾\_/‾\______ stopped low _______________/‾‾‾\_____/‾‾‾\_____/‾‾‾\_____/‾‾‾\___
+sleep    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________________
+vdda     ‾‾‾‾‾‾‾‾‾‾\______ clamp level _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+vdda_ok  __________________________________________________/‾‾‾‾‾‾\__________________________
+ready    ‾‾‾‾‾‾‾‾‾\______________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+cs       _____________________________________________________________/‾‾‾‾‾‾‾‾\_____________
+dout     =====================================================================X==============
 ```
 
 Hold sleep high at a rising edge that requests no access. The macro lowers
 ready, turns the header switch off and keeps the precharge on, and the array
 supply falls to the clamp level, about one PMOS threshold below vdd. You may
 stop the clock once ready has fallen, and stop it low. When sleep is sampled
-low the switch turns on at once, and ready rises at the fourth rising edge
-after that edge. A reset during sleep also wakes the macro, and ready rises
-six edges after rst_n is released (two in the synchronizer and four in the
-wake count).
+low (the wake edge) the switch turns on at once and the wake detector
+compares vdda with vdd. It raises vdda_ok once the array supply is back near
+vdd, and ready rises at the first rising edge that finds vdda_ok high. The
+first access is served at the next edge. A reset during sleep also wakes the
+macro, and ready rises at the third rising edge after rst_n is released (two
+in the synchronizer and one that finds vdda_ok high).
 
 If sleep arrives at an edge that also requests an access, the access is
 served and sleep is taken at the next edge that requests no access. A reset
@@ -191,8 +197,9 @@ The array supply through the wake by sleep (macro_retention) and by reset
 
 ## What is not characterised
 
-- Clock periods other than 10 and 20 ns on the transistors, duty cycles other
-  than 50 %, and input setup or hold shorter than half a period.
+- Clock periods other than 10 and 20 ns and the 1 us wake bench on the
+  transistors, duty cycles other than 50 %, and input setup shorter than
+  2.5 ns.
 - Corners other than the five above and the five crossings of the ranges
   (ss at 85 C, ff at 0 C and 1.98 V, ff at 1.62 V and 85 C, the passives
   against the transistors), which `make crossings` ran outside CI on 1bfd9bd

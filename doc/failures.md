@@ -644,4 +644,22 @@ Seven other sizings of the chain were run on macro_read at tt and some at ff
 and ss on the way to attempt 2. Two that moved se earlier took the split at
 ss to 85 and 82 mV, below the 100 mV row, and one that held 202 mV at ss
 left the swing at ff at 53 %. The window between the two rows is a few tens
-of picoseconds of se.
+of picoseconds of se. Part of the swing is not the cell's: in attempt 2's
+waves at tt the high bitline fell about 0.34 V after se, coupled through the
+amplifier's input pair as its tail pulls their sources down.
+
+## Model's split at ss after the latch gate moved
+
+With the data and precharge latches on latch_gate, the model bench at ss gave
+a split of 945 mV against the transistors' 801 mV, 18.0 % apart against the
+15 % row, where a865d83 gave 885 against 796 mV (11.2 %). The other corners
+stayed within 4.2 to 9.2 %. In the model bench's row-path deck the clock to
+the wordline at 90 % moved from 1.866 to 1.905 ns and the clock to rd_go from
+1.343 to 1.388 ns. At ss the split grows by about 3.8 mV for each picosecond
+between the wordline and se (89.96 uA over 23.6 fF), and the macro's five
+reads on a865d83 spread from 796 to 900 mV for gaps within 30 ps of each
+other, so the benches' 100 ps step alone moves the split by tens of mV. The
+row-path deck is also the larger at every corner, by 4 to 11 %. The row is
+open in the pending list with its figure. Not tried yet: a row-path deck that
+reads as macro_read does, after a read of the complementary row, with a
+finer step in both.
