@@ -2,10 +2,12 @@
 
 sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for SKY130 at
 1.62 to 1.98 V and 0 to 85 C. A read starts at the rising clock edge and drives
-data out within 5 ns. The bitlines swing only partly: an isolated-input latch
-sense amplifier fires when a sense-enable chain, whose slow stages pull down
-through copies of the cell's read stack, has let the split clear its offset,
-and the same sense enable cuts the selected wordline. In sleep the array is fed
+data out within 5 ns. An isolated-input latch sense amplifier fires when a
+sense-enable chain, whose slow stages pull down through copies of the cell's
+read stack, has let the split clear its offset, and the same sense enable
+cuts the selected wordline. The cut comes late for the cell's read current,
+so the falling bitline still drops by 83 to 96 % of vdd and the read is not
+yet partial-swing (read_swing, in the pending list). In sleep the array is fed
 at a reduced level through a diode-connected PMOS clamp beside the sleep switch,
 and the first read after wake is correct within 200 ns.
 
@@ -47,47 +49,64 @@ electrical table and the plots.
 ## Results
 
 The sign-off figures are from the `signoff run` of CI on this release
-(`.ci/run` on a clean clone of 0a65086, which ended SIGNOFF PASS for
-sram16x16 and SIGNOFF PASS for the column). Each row is judged at the corners
-that the specification's limits name, all five for the transistor rows, and a
-row with samples is judged on each of its fixed-seed mismatch samples at each
-of those corners. The limits are the specification's. "Extracted column" means
-that the run simulated the drawn column as Magic extracts it, sixteen times,
-with the routed sequencer and the undrawn blocks on their netlists. The
-sign-off tool reports such a row as "met on the schematic", because the
+(`.ci/run` on a clean clone of 6ca1e5a, which ended SIGNOFF OPEN for sram16x16, with read_swing and model_split_agreement open in the pending list, and SIGNOFF PASS for the column). Each row is
+judged at the corners that the specification's limits name, all five for the
+transistor rows, and a row with samples is judged on each of its fixed-seed
+mismatch samples at each of those corners. The limits are the
+specification's, and rows marked "own" are the project's. "Extracted column"
+means that the run simulated the drawn column as Magic extracts it, sixteen
+times, with the routed sequencer and the undrawn blocks on their netlists.
+The sign-off tool reports such a row as "met on the schematic", because the
 undrawn blocks are simulated from their netlists. The block rows run on the
-blocks' schematics, and "model" marks a figure of the real-number model.
+blocks' schematics, and "model" marks a figure of the real-number model. The
+access figures hold for one kit flop's D input (sky130_fd_sc_hd__dfxtp_1) on
+each dout.
 
-| row | limit | sign-off figure (worst corner) | other corners | netlist | status |
+| row | limit | worst figure | range over corners and samples | netlist | status |
 |---|---|---|---|---|---|
-| function_tt, bit errors of the whole macro's pattern | 0 | 0 (tt) |  | extracted column | met |
-| function, the same at every corner | 0 | 0 (all five corners) |  | extracted column | met |
-| read_access, clock pin to dout | at most 5 ns | 3.09 ns (ss) | tt 2.23, ff 1.67, sf 2.92, fs 2.80 | extracted column | met |
-| bitline_split at sense enable | at least 100 mV | 679 mV (sf) | tt 892, ss 752, ff 993, fs 810 | extracted column | met |
-| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.91 mV (ff) | tt 5.78, ss 5.83, sf 5.76, fs 5.69 | schematic | met |
-| read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 259 mV (sf) | tt 320, ss 341, ff 281, fs 360 | schematic | met |
-| retention, bits lost, pattern woken by sleep, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column | met |
-| wake_read, wake to the first correct read, 2 samples at each corner | at most 200 ns | 103.36 ns (ss) | tt 102.35, ff 101.72, sf 103.00, fs 102.89 | extracted column | met |
-| retention_current, array supply at ff (stretch) | at most 2 uA | 0.0094 uA (ff) |  | extracted column | met |
-| active_power at tt, 50 MHz | at most 400 uW | 349 uW (tt) |  | extracted column | met |
-| model_agreement, model against transistors on read access | at most 15 % | 2.54 % (sf) | tt 0.42, ss 1.37, ff 1.07, fs 1.09 | model and extracted column | met |
-| logic_bench, seq_sim failures | 0 | 0 (Icarus) |  | routed sequencer and model | met |
-| logic_reset, outputs unknown after reset | 0 | 0 (Icarus) |  | routed sequencer and model | met |
-| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.337 ns (slow and fast) |  | routed sequencer | met |
-| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.093 ns (slow and fast) |  | routed sequencer | met |
-| logic_routed, routing violations | 0 | 0 (slow and fast) |  | routed sequencer | met |
-| retention_complement (own), bits lost, complement woken by reset, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column | met |
-| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 133.28 ns (ss) | tt 132.27, ff 131.65, sf 132.96, fs 132.80 | extracted column | met |
-| write_margin (own), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic | met |
-| model_split (own), the model's split at se | at least 100 mV | 379 mV (sf) | tt 597, ss 603, ff 450, fs 792 | model | met |
-| wl_margin (own), access step 2 | above 0 ns | 0.411 ns (ff) | tt 0.514, ss 0.460, sf 0.690, fs 0.646 | extracted column, routed sequencer | met |
-| pre_margin (own), access step 5 | above 0 ns | 0.281 ns (ff) | tt 0.482, ss 0.336, sf 0.762, fs 0.595 | extracted column, routed sequencer | met |
+| function_tt, bit errors of the whole macro's pattern | at most 0 | 0 at tt |  | extracted column | met |
+| function, the same at every corner | at most 0 | 0 at tt | 0 to 0 (5 values) | extracted column | met |
+| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.1202 ns at ss | 1.6926 to 3.1202 (5 values) | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 800.74 mV at ss | 800.74 to 1091.5 (5 values) | extracted column | met |
+| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.905635 mV at ff, sigma of 30 samples | 5.6919 to 5.9056 (5 values) | schematic | met |
+| read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 258.92 mV at sf vdd=1.62 sample 20 | 258.92 to 419.53 (150 values) | schematic | met |
+| retention, bits lost, pattern woken by sleep, 2 samples at each corner | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
+| wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.327 ns at ss sample 1 | 21.683 to 33.327 (10 values) | extracted column | met |
+| retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944376 uA at ff |  | extracted column | met |
+| active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 356.249 uW at tt |  | extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 1.764 % at fs | 0.763 to 1.764 (5 values) | model and extracted column | met |
+| logic_bench, seq_sim failures | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
+| logic_reset, outputs unknown after reset | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0 ns, slow and fast corners |  | routed sequencer | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.0925 ns, slow and fast corners |  | routed sequencer | met |
+| logic_routed, routing violations | at most 0 | 0, slow and fast corners |  | routed sequencer | met |
+| write_margin (own), worst of 30 samples at each corner | at least 100 mV | 306.95 mV at fs sample 1 | 306.95 to 858.62 (150 values) | schematic | met |
+| hold_margin at the retention level (own), worst of 30 samples | at least 100 mV | 234.38 mV at sf sample 18 | 234.38 to 576.91 (150 values) | schematic | met |
+| retention_complement (own), complement woken by reset, 2 samples | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
+| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 38.388 ns at ss sample 1 | 36.705 to 38.388 (10 values) | extracted column | met |
+| wake_recovery (own), wake edge to vdda_ok, 2 samples | at most 100 ns | 16.322 ns at ss sample 2 | 2.075 to 16.322 (10 values) | extracted column | met |
+| wake_edges (own), edges after vdda_ok to the first served read, 10 ns clock | at most 2 | 2 at tt sample 1 | 2 to 2 (10 values) | extracted column | met |
+| wake_recovery_reset (own), rst_n falling in sleep to vdda_ok | at most 100 ns | 16.559 ns at ss sample 2 | 2.053 to 16.559 (10 values) | extracted column | met |
+| wake_slow (own), errors of a wake at a 1 us clock | at most 0 | 0 at ss |  | extracted column | met |
+| wake_slow_edges (own), edges after the wake edge to the first served read, 1 us clock | at most 2 | 2 at ss |  | extracted column | met |
+| wake_slow_recovery (own), wake edge to vdda_ok, 1 us clock | at most 100 ns | 11.213 ns at ss |  | extracted column | met |
+| wake_trip_snm (own), read noise margin at the detector's trip level, 30 samples | at least 100 mV | 182.25 mV at sf sample 11 | 182.25 to 370.9 (150 values) | schematic | met |
+| wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.462 mV at ss sample 30 | 57.462 to 248.32 (150 values) | schematic | met |
+| wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.156375 nA at ff |  | schematic | met |
+| active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 364.95 uW at tt |  | extracted column | met |
+| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 96.3 % at ff | 83.48 to 96.3 (5 values) | extracted column | missed, pending |
+| model_split (own), the model's split at se | at least 100 mV | 882.13 mV at fs | 882.13 to 1192.1 (5 values) | model | met |
+| model_split_agreement (own), model against transistors on the split | at most 15 % | 18.035 % at ss | 4.242 to 18.035 (5 values) | model and extracted column | missed, pending |
+| wl_margin (own), access step 2 | at least 0 ns | 0.3981 ns at ff | 0.3981 to 0.7445 (5 values) | extracted column | met |
+| pre_margin (own), access step 5 | at least 0 ns | 0.2937 ns at ff | 0.2937 to 0.7577 (5 values) | extracted column | met |
 
 The retention runs start each 10 us power-down from the settled sleep state of
-the same mismatch draw. The settled array supply is 1.19 to 1.20 V at tt, 0.94 to 0.95 V at ss, 1.40 to 1.40 V at ff, 0.90 to 0.90 V at sf, 1.10 to 1.10 V at fs, and it does not move during the power-down. iret_ua is the current that flows into
-vdd_array in sleep, the header's own current, and isleep_ua beside it is the
-whole macro's sleep current (5.9 uA at ff, most of it the leakage of the
-periphery and the sequencer on vdd).
+the same mismatch draw. The settled array supply is 1.18 to 1.19 V at tt,
+0.93 to 0.94 V at ss, 1.39 to 1.40 V at ff, 0.89 to 0.90 V at sf and 1.09 to
+1.10 V at fs, and it does not move during the power-down. iret_ua is the
+current that flows into vdd_array in sleep, the header's own current, and
+isleep_ua beside it is the whole macro's sleep current (5.99 uA at ff,
+most of it the leakage of the periphery and the sequencer on vdd).
 
 The planted faults are each caught by the sign-off run: `access_wide` (the
 cell's access device wider than its pull-down) fails read_snm, `se_short`
@@ -140,12 +159,12 @@ their rows at every crossing. The slowest read of the range is at ss and 85 C,
 ![read at ss](doc/read_ss.png)
 
 A read of word 0 after word 15 in macro_read at ss, the corner of the longest
-access, extracted column (the `signoff run` of CI on 0a65086). se fires
-about 1.8 ns after the clock pin and cuts the wordline, and dout follows about
-1.1 ns later. The low bitline keeps falling for about 0.5 ns after the cut, so
-the split is far larger than the sense amplifier needs (see the failures
-list), and the high bitline dips as the amplifier's tail pulls the input
-pair's sources down, then recovers through the keeper.
+access, extracted column (the CI run on 6ca1e5a). se fires about 2.05 ns after
+the clock pin and cuts the wordline, and dout follows about 1.07 ns later. The
+low bitline keeps falling after the cut, to about 0.27 V, so the read is not
+partial-swing (see the failures list), and the high bitline dips as the
+amplifier's tail pulls the input pair's sources down, then recovers through
+the keeper.
 
 The datasheet (`doc/datasheet.md`) holds the other plots: access time against
 corner for the transistors and the model, the read butterfly at 1.62 V, the
@@ -227,62 +246,61 @@ writes its routed netlist with the wire capacitance of each net as SPICE
 and the macro benches from their scripts (`macro/gen_netlists.py`,
 `benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
 installs what it needs, builds everything, runs the tests and then
-`signoff run` on every configuration. The CI run on 0a65086 (a clean clone,
-empty HOME) took 31.4 min (1,886 s) of wall time on 8 cores: about 3 min to
-install, build and run the tests, under 1 min for the column's configuration,
-27 min for the macro's rows and 2.4 min for its planted faults. That is within
-the 50 min set for this release and 1.4 min over the specification's aim of
-30 min. The CI run on 33f0a7b, with the same figures, took 35.3 min
-(2,117 s), 30.4 min of it for the macro's rows, so the wall time varies by
-some minutes from run to run. Six runs go at once, because each macro run holds about 3 GB. The
-simulator processes sampled in that run used about 143 min of CPU, not
-counting the runs shorter than the 10 s sampling step, so on 2 cores the run
-could not take much less than 75 min; it was not run on 2 cores.
+`signoff run` on every configuration. The CI run on 6ca1e5a (a clean clone,
+empty HOME) took 88.8 min (5,325 s) of wall time on 8 cores, 80.0 min of it for the
+macro's rows and 4.5 min for its planted faults, against the specification's
+aim of 30 min (in the pending list). Six runs go at once, because each macro
+run holds about 3 GB. The whole run used 465 min of CPU (user and
+system time), so on 2 cores it could not take less than about 233 min; it was
+not run on 2 cores.
 
 ## Benches
 
-The CPU times are user plus system time of one run, with the KLU solver that
-the macro's configuration selects (the column's configuration keeps the
-default solver).
-"Alone" is a run of `signoff sim ... -j 1` at the named corner with
-`/usr/bin/time`, while at most six other simulations shared the machine. "In
-CI" is the CPU time of that bench's runs in the CI run on 0a65086, sampled
-from the process table every 10 s while six runs went at once, so each is up
-to 10 s short. The budgets are the architecture's CPU time a run.
+The CPU times are user plus system time of each run in the CI run on 6ca1e5a,
+sampled from the process table every 2 s while six runs went at once, so each
+is up to 2 s short and a run shorter than that may be missed. The macro's
+configuration selects the KLU solver, and the column's keeps the default one.
+The budgets are the architecture's CPU time a run.
 
-| bench | circuit and stimulus | figures | CPU time | budget |
+| bench | circuit and stimulus | figures | CPU time in CI | budget |
 |---|---|---|---|---|
-| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock | errors | alone 8 min 33 s at tt; in CI 7 min 41 s at tt, 8 min 1 s to 9 min 1 s at the other corners | 8 min |
-| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, wl_margin_ns, pre_margin_ns | alone 2 min 28 s at tt; in CI 1 min 51 s to 1 min 52 s at tt, ff, sf and fs, 3 min 13 s at ss | 2 min |
-| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 20 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, iret_ua, isleep_ua, vdda at the start and end of the power-down | alone 2 min 23 s at tt and 4 min 16 s at ss, nominal devices; in CI 2 min 20 s to 4 min 14 s a run | 3 min for both power-downs |
-| macro_retention_complement | the same with the complement stored, woken by reset | errors, wake_ns, iret_ua, isleep_ua, vdda | alone 5 min 8 s at ss, nominal devices; in CI 2 min 31 s to 3 min 32 s a run | (in the line above) |
-| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | alone 4 min 38 s at tt; in CI 4 min 20 s | 3 min |
-| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct | alone 3 min 21 s at tt; in CI its transistor run took at most 3 min 16 s | 4 min |
-| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | alone 58 s at tt | |
-| seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | alone 3.2 s | 1 min |
-| seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all`, which took 89 s of user time and 74 s of wall time with the netlists and the layout | setup_slack_ns, hold_slack_ns, route_violations | alone 3.1 s | 10 min with the flow |
-| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | alone 3 min 6 s for 30 samples at tt; run side by side, 3 min 0 s with KLU and 3 min 2 s with the default solver, with the same figures | 5 s a sample |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | alone 24 s for 30 samples at tt | 2 s a sample |
-| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | alone 25 s for 30 samples at tt | |
-| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | alone 27 s at tt | |
-| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | alone 20 s at tt | |
+| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock, each input valid only from its setup time before the edge to its hold time after it | errors, input_setup_ns, input_hold_ns | 23 min 41 s to 29 min 16 s a run, 5 runs | 8 min |
+| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 4 min 17 s to 7 min 20 s a run, 5 runs | 2 min |
+| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 5 min 23 s to 13 min 32 s a run, 11 runs | 3 min for both power-downs |
+| macro_retention_complement | the same with the complement stored, woken by reset | the same | 4 min 58 s to 13 min 52 s a run, 10 runs | (in the line above) |
+| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 5 min 55 s (ss) | |
+| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 7 min 30 s (tt) | 3 min |
+| macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 9 min 16 s (tt) | |
+| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 4 min 15 s to 6 min 56 s a run, 5 runs | 4 min |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 2 min 35 s to 3 min 10 s a run, 5 runs | |
+| seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | under the 2 s sampling step (Icarus) | 1 min |
+| seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` | setup_slack_ns, hold_slack_ns, input_setup_ns, input_hold_ns, route_violations | under the 2 s sampling step (OpenSTA) | 10 min with the flow |
+| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 17 min 37 s for 150 runs, 4 s to 10 s each | 5 s a sample |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 29 s for 94 runs, 0 s to 1 s each | 2 s a sample |
+| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 11 s for 42 runs, 0 s to 1 s each | |
+| cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 15 min 40 s for 150 runs, 4 s to 9 s each | |
+| wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 5 min 41 s for 151 runs, 0 s to 4 s each | |
+| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 45 s to 49 s a run, 5 runs | |
+| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 26 s to 32 s a run, 5 runs | |
 
 Most of a macro run is its clock cycles and its initial solution, on a
 matrix of about 24,000 equations (the kit's transistors carry internal drain,
 source and body nodes). With the default sparse solver, macro_read at tt took
-356 s alone: 166 s for the initial solution, most of it clearing the rows of
-the 529 nodes that `.ic` or `.nodeset` sets in each iteration, and 178 s for
-the transient (user time). KLU brought that run to 141 s with the same figures (see the
-failures list, "CI wall time"). A cell left unset can start at its metastable
-point, so the read and function benches set every cell. macro_retention's
-10 us power-down takes 43 time points, and its cost is the operating point
-and the wake, the read, the write and the cell check that follow. Against the
-architecture's budgets: macro_read stays within its 2 min in CI at tt, ff, sf
-and fs but not at ss (3 min 13 s) nor alone at tt (2 min 28 s); macro_rw
-runs from 0.3 min under its 8 min to 1 min over; the two retention benches
-together take about 5 to 8 min a sample, against 3 min for both
-power-downs; macro_power is 1.3 to 1.6 min over its 3 min; the model bench is
-within its 4 min.
+356 s alone on 0a65086: 166 s for the initial solution, most of it clearing
+the rows of the 529 nodes that `.ic` or `.nodeset` sets in each iteration,
+and 178 s for the transient (user time). KLU brought that run to 141 s with
+the same figures (see the failures list, "CI wall time"). A cell left unset
+can start at its metastable point, so the read and function benches set
+every cell. macro_retention's 10 us power-down takes 43 time points, and its
+cost is the operating point and the wake, the read, the write and the cell
+check that follow. Against the
+architecture's budgets in this run: macro_rw takes 24 to 29 min a run
+against 8 min, macro_read 4.3 to 7.3 min against 2 min, each retention run 5
+to 14 min against 3 min for both power-downs, macro_power 7.5 min against
+3 min and the model bench 4.3 to 6.9 min against 4 min, while seq_sim and
+seq_flow stay within theirs. On 0a65086 macro_rw took 8 min 33 s and
+macro_read 2 min 28 s at tt run alone; the benches of this release were not
+timed alone.
 
 ## Files
 

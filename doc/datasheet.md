@@ -8,10 +8,11 @@ the last word read through writes, idle cycles and sleep. In sleep the array
 keeps its data on a reduced supply set by a diode-connected PMOS clamp, and
 the macro reads correctly within 200 ns of wake.
 
-The bitlines swing only partly on a read. An isolated-input latch sense
-amplifier fires when a sense-enable chain, whose slow stages pull down through
-copies of the cell's read stack, has let the split clear its offset, and the
-same sense enable cuts the selected wordline. The analog blocks are
+An isolated-input latch sense amplifier fires when a sense-enable chain, whose
+slow stages pull down through copies of the cell's read stack, has let the
+split clear its offset, and the same sense enable cuts the selected wordline.
+The falling bitline still drops by 83 to 96 % of vdd before the cut ends the
+read, so the read is not yet partial-swing. The analog blocks are
 hand-written transistor netlists, the sequencer is SystemVerilog on
 sky130_fd_sc_hd taken through the kit's OpenROAD flow, and one column of
 sixteen cells with its precharge, write driver and sense amplifier is drawn.
@@ -57,7 +58,7 @@ Inside the macro the rising edge ends the bitline precharge (pre_n high) and
 releases the sense latch (sa_pre_n high). A delayed copy of the clock raises
 wl_en once the one-hot predecode lines and pre_n have settled. On a read,
 rd_go starts the sense-enable chain, se fires the latch and pulls the selected
-wordline down, so the bitlines swing only by the split. The falling edge drops
+wordline down. The falling edge drops
 wl_en, wen and rd_go first, and a later copy of the clock then restores the
 precharge and resets the sense latch.
 
@@ -94,6 +95,17 @@ first access is served at the next edge. A reset during sleep also wakes the
 macro, and ready rises at the third rising edge after rst_n is released (two
 in the synchronizer and one that finds vdda_ok high).
 
+The first read after a wake is served at the second rising edge after the
+edge that samples sleep low, once vdda_ok has risen within one clock period
+(16.3 ns at most, at ss), and at a later edge otherwise. Its data is correct
+one read access (3.12 ns at most) after that edge, so the first read after a
+wake is correct within 200 ns for clock periods up to 98 ns. At the 10 ns
+clock of the retention benches it is correct 21.7 to 33.3 ns after the wake
+edge, where at ss and sf vdda_ok comes after the first edge and the read is
+served at the third. At a 1 us clock it is correct 2.003 us after the wake edge
+(macro_wake_slow at ss), so a host that slows its clock in a low-power state
+must allow two clock periods for the wake.
+
 If sleep arrives at an edge that also requests an access, the access is
 served and sleep is taken at the next edge that requests no access. A reset
 asserted during an access ends that access, and the word being written is then
@@ -101,54 +113,73 @@ undefined. Every other word keeps its data.
 
 ## Electrical characteristics
 
-The figures below are from the `signoff run` of CI on 0a65086, at the five
+The figures below are from the `signoff run` of CI on 6ca1e5a, at the five
 corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors), ff (1.98 V, 85 C, low), sf (1.62 V, 0 C) and fs
-(1.62 V, 85 C). "Extracted" means the transistor macro with its drawn column
-as Magic extracts it and the routed sequencer with its wire capacitance, the
-undrawn blocks on their netlists. "Schematic" means a block's own netlist,
-"model" the real-number model, and "routed" the sequencer as the flow routed
-it. Rows marked "own" are the project's own, the rest are the
-specification's.
+(1.62 V, 85 C). "Extracted column" means the transistor macro with its drawn
+column as Magic extracts it and the routed sequencer with its wire
+capacitance, the undrawn blocks on their netlists. "Schematic" means a
+block's own netlist, "model" the real-number model, and "routed" the
+sequencer as the flow routed it. Rows marked "own" are the project's own,
+the rest are the specification's. The access figures hold for one kit flop's
+D input (sky130_fd_sc_hd__dfxtp_1) on each dout.
 
-| row | limit | worst figure (corner) | range over the corners | from |
-|---|---|---|---|---|
-| function_tt, bit errors of the whole macro's pattern | 0 | 0 (tt) |  | extracted column |
-| function, the same at every corner | 0 | 0 (all five corners) |  | extracted column |
-| read_access, clock pin to dout | at most 5 ns | 3.09 ns (ss) | tt 2.23, ff 1.67, sf 2.92, fs 2.80 | extracted column |
-| bitline_split at sense enable | at least 100 mV | 679 mV (sf) | tt 892, ss 752, ff 993, fs 810 | extracted column |
-| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.91 mV (ff) | tt 5.78, ss 5.83, sf 5.76, fs 5.69 | schematic |
-| read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 259 mV (sf) | tt 320, ss 341, ff 281, fs 360 | schematic |
-| retention, bits lost, pattern woken by sleep, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column |
-| wake_read, wake to the first correct read, 2 samples at each corner | at most 200 ns | 103.36 ns (ss) | tt 102.35, ff 101.72, sf 103.00, fs 102.89 | extracted column |
-| retention_current, array supply at ff (stretch) | at most 2 uA | 0.0094 uA (ff) |  | extracted column |
-| active_power at tt, 50 MHz | at most 400 uW | 349 uW (tt) |  | extracted column |
-| model_agreement, model against transistors on read access | at most 15 % | 2.54 % (sf) | tt 0.42, ss 1.37, ff 1.07, fs 1.09 | model and extracted column |
-| logic_bench, seq_sim failures | 0 | 0 (Icarus) |  | routed sequencer and model |
-| logic_reset, outputs unknown after reset | 0 | 0 (Icarus) |  | routed sequencer and model |
-| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0.337 ns (slow and fast) |  | routed sequencer |
-| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.093 ns (slow and fast) |  | routed sequencer |
-| logic_routed, routing violations | 0 | 0 (slow and fast) |  | routed sequencer |
-| retention_complement (own), bits lost, complement woken by reset, 2 samples at each corner | 0 | 0 (all five corners) |  | extracted column |
-| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 133.28 ns (ss) | tt 132.27, ff 131.65, sf 132.96, fs 132.80 | extracted column |
-| write_margin (own), worst of 30 samples at each corner | at least 100 mV | 307 mV (fs) | tt 553, ss 399, ff 696, sf 598 | schematic |
-| model_split (own), the model's split at se | at least 100 mV | 379 mV (sf) | tt 597, ss 603, ff 450, fs 792 | model |
-| wl_margin (own), access step 2 | above 0 ns | 0.411 ns (ff) | tt 0.514, ss 0.460, sf 0.690, fs 0.646 | extracted column, routed sequencer |
-| pre_margin (own), access step 5 | above 0 ns | 0.281 ns (ff) | tt 0.482, ss 0.336, sf 0.762, fs 0.595 | extracted column, routed sequencer |
+| row | limit | worst figure | range over corners and samples | netlist | status |
+|---|---|---|---|---|---|
+| function_tt, bit errors of the whole macro's pattern | at most 0 | 0 at tt |  | extracted column | met |
+| function, the same at every corner | at most 0 | 0 at tt | 0 to 0 (5 values) | extracted column | met |
+| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.1202 ns at ss | 1.6926 to 3.1202 (5 values) | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 800.74 mV at ss | 800.74 to 1091.5 (5 values) | extracted column | met |
+| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.905635 mV at ff, sigma of 30 samples | 5.6919 to 5.9056 (5 values) | schematic | met |
+| read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 258.92 mV at sf vdd=1.62 sample 20 | 258.92 to 419.53 (150 values) | schematic | met |
+| retention, bits lost, pattern woken by sleep, 2 samples at each corner | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
+| wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.327 ns at ss sample 1 | 21.683 to 33.327 (10 values) | extracted column | met |
+| retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944376 uA at ff |  | extracted column | met |
+| active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 356.249 uW at tt |  | extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 1.764 % at fs | 0.763 to 1.764 (5 values) | model and extracted column | met |
+| logic_bench, seq_sim failures | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
+| logic_reset, outputs unknown after reset | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
+| logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0 ns, slow and fast corners |  | routed sequencer | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.0925 ns, slow and fast corners |  | routed sequencer | met |
+| logic_routed, routing violations | at most 0 | 0, slow and fast corners |  | routed sequencer | met |
+| write_margin (own), worst of 30 samples at each corner | at least 100 mV | 306.95 mV at fs sample 1 | 306.95 to 858.62 (150 values) | schematic | met |
+| hold_margin at the retention level (own), worst of 30 samples | at least 100 mV | 234.38 mV at sf sample 18 | 234.38 to 576.91 (150 values) | schematic | met |
+| retention_complement (own), complement woken by reset, 2 samples | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
+| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 38.388 ns at ss sample 1 | 36.705 to 38.388 (10 values) | extracted column | met |
+| wake_recovery (own), wake edge to vdda_ok, 2 samples | at most 100 ns | 16.322 ns at ss sample 2 | 2.075 to 16.322 (10 values) | extracted column | met |
+| wake_edges (own), edges after vdda_ok to the first served read, 10 ns clock | at most 2 | 2 at tt sample 1 | 2 to 2 (10 values) | extracted column | met |
+| wake_recovery_reset (own), rst_n falling in sleep to vdda_ok | at most 100 ns | 16.559 ns at ss sample 2 | 2.053 to 16.559 (10 values) | extracted column | met |
+| wake_slow (own), errors of a wake at a 1 us clock | at most 0 | 0 at ss |  | extracted column | met |
+| wake_slow_edges (own), edges after the wake edge to the first served read, 1 us clock | at most 2 | 2 at ss |  | extracted column | met |
+| wake_slow_recovery (own), wake edge to vdda_ok, 1 us clock | at most 100 ns | 11.213 ns at ss |  | extracted column | met |
+| wake_trip_snm (own), read noise margin at the detector's trip level, 30 samples | at least 100 mV | 182.25 mV at sf sample 11 | 182.25 to 370.9 (150 values) | schematic | met |
+| wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.462 mV at ss sample 30 | 57.462 to 248.32 (150 values) | schematic | met |
+| wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.156375 nA at ff |  | schematic | met |
+| active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 364.95 uW at tt |  | extracted column | met |
+| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 96.3 % at ff | 83.48 to 96.3 (5 values) | extracted column | missed, pending |
+| model_split (own), the model's split at se | at least 100 mV | 882.13 mV at fs | 882.13 to 1192.1 (5 values) | model | met |
+| model_split_agreement (own), model against transistors on the split | at most 15 % | 18.035 % at ss | 4.242 to 18.035 (5 values) | model and extracted column | missed, pending |
+| wl_margin (own), access step 2 | at least 0 ns | 0.3981 ns at ff | 0.3981 to 0.7445 (5 values) | extracted column | met |
+| pre_margin (own), access step 5 | at least 0 ns | 0.2937 ns at ff | 0.2937 to 0.7577 (5 values) | extracted column | met |
 
 ## Timing
 
 | parameter | value | from |
 |---|---|---|
-| clock period | 10 ns and 20 ns on transistors (macro_rw, macro_read and the model at 10 ns, macro_power and the wake edges at 20 ns); 10, 20 and 400 ns in seq_sim | benches |
+| clock period | 10 ns and 20 ns on transistors (macro_rw, macro_read, the retention benches and the model at 10 ns, macro_power and macro_power_words at 20 ns) and 1 us in macro_wake_slow; 10, 20 and 400 ns in seq_sim | benches |
 | clock high and low time | at least 5 ns each, as the benches run | benches |
-| cs, we, addr, din, sleep setup and hold to the rising edge | half a clock period each: every bench changes them at the falling edge, and the flow's constraints time them from there | benches, 0.34 ns setup and 0.093 ns hold slack at 10 ns (routed, slow and fast, 5 % derate) |
-| read access, clk pin to dout | 3.09 ns at most (ss); tt 2.23, ff 1.67, sf 2.92, fs 2.80; 3.11 ns at ss, 1.62 V and 85 C, a crossing outside CI | extracted |
-| wl_en after the predecode lines and pre_n (access step 2) | 0.41 ns at least (ff); tt 0.51, ss 0.46, sf 0.69, fs 0.65 | extracted |
-| pre_n after the wordline and se (access step 5) | 0.28 ns at least (ff); tt 0.48, ss 0.34, sf 0.76, fs 0.59 | extracted |
-| sleep sampled low to ready | 4 rising edges | seq_sim, macro_retention |
-| rst_n release to ready | 6 rising edges | seq_sim, macro_retention_complement |
-| wake to the first correct read, 50 MHz | 103 ns at most by sleep (ss), 133 ns from the rst_n release (ss) | extracted |
+| cs, we, sleep, addr, din setup to the rising edge | 2.5 ns | macro_rw drives each input from 2.48 to 2.53 ns before its edge with 0 errors at every corner; OpenSTA needs at most 2.08 ns (cs, slow corner, 5 % derate, routed) |
+| cs, we, sleep, addr, din hold after the rising edge | 0 ns | macro_rw changes each input 0.05 to 0.07 ns before the clk pin crosses half supply with 0 errors at every corner; OpenSTA needs at most -0.32 ns (routed) |
+| read access, clk pin to dout, one kit flop's D input on each dout | 3.12 ns at most (ss); tt 2.26, ff 1.69, sf 2.97, fs 2.83 | extracted |
+| wl_en after the predecode lines and pre_n (access step 2) | 0.40 ns at least (ff); tt 0.52, ss 0.52, sf 0.74, fs 0.64 | extracted |
+| pre_n after the wordline and se (access step 5) | 0.29 ns at least (ff); tt 0.48, ss 0.35, sf 0.76, fs 0.59 | extracted |
+| wake edge to vdda_ok | 16.3 ns at most (ss); tt 3.7, ff 2.1, sf 10.3, fs 4.5 | extracted (macro_retention, 10 ns clock) |
+| sleep sampled low to ready | the first rising edge that finds vdda_ok high | seq_sim, macro_retention |
+| rst_n release to ready | the third rising edge, with vdda_ok high | seq_sim, macro_retention_complement |
+| wake edge to the first correct read, 10 ns clock | 33.3 ns at most (ss); tt 22.3, ff 21.7, sf 33.1, fs 23.0 | extracted (macro_retention) |
+| rst_n release to the first correct read, 10 ns clock | 38.4 ns at most (ss); tt 37.3, ff 36.8, sf 38.1, fs 38.0 | extracted (macro_retention_complement) |
+| wake edge to the first correct read, 1 us clock | 2.003 us | extracted (macro_wake_slow, ss) |
+| longest clock period for the 200 ns wake | 98 ns | read access and wake edge to vdda_ok above |
 | rst_n release relative to the clock edge | any: seq_sim releases it at 12 offsets from -5 to +9 ns at a 20 ns clock and 8 offsets at 10 ns | seq_sim (routed, tt delays) |
 | rst_n low time | seq_sim holds it low for at least one clock period; shorter pulses are not characterised | seq_sim |
 
@@ -156,9 +187,10 @@ specification's.
 
 | condition | figure | from |
 |---|---|---|
-| active, alternating writes and reads of opposite data at 50 MHz, tt, 1.8 V | 349 uW, 194 uA | extracted (macro_power) |
-| sleep, whole macro (vdd and vdd_array), highest of the samples | tt 0.0252 uA, ss 0.389 uA, ff 5.89 uA, sf 0.00401 uA, fs 1.37 uA | extracted (both retention benches) |
-| sleep, array supply vdd_array alone, highest of the samples | tt 0.00096 uA, ss 0.00073 uA, ff 0.011 uA, sf 0.00072 uA, fs 0.0081 uA | extracted (both retention benches) |
+| active, alternating writes and reads of opposite data at 50 MHz, tt, 1.8 V, each read of the word just written | 356.2 uW, 197.9 uA | extracted (macro_power) |
+| active, the same with reads of two other words that flip every dout bit and the address changing at every edge | 364.95 uW, 202.8 uA | extracted (macro_power_words) |
+| sleep, whole macro (vdd and vdd_array), highest of the samples | tt 0.0258 uA, ss 2.02 uA, ff 5.99 uA, sf 0.00399 uA, fs 1.38 uA | extracted (both retention benches) |
+| sleep, array supply vdd_array alone, highest of the samples | tt 0.000965 uA, ss 0.000729 uA, ff 0.0105 uA, sf 0.000719 uA, fs 0.00779 uA | extracted (both retention benches) |
 
 The sleep currents are averaged from 1 us into the 10 us power-down to its
 end, with the clock stopped. Most of the whole macro's sleep current is the
@@ -167,7 +199,7 @@ leakage of the periphery and the sequencer on vdd, which stay powered.
 ## Plots
 
 Every plot is written by `doc/plots.py` from the output folder of the
-`signoff run` of CI on 0a65086.
+`signoff run` of CI on 6ca1e5a.
 
 ![read at ss](read_ss.png)
 
