@@ -26,7 +26,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Latch clock of the precharge and data latches
-# latch_open falls with the clk pin and rises with clk_d2, so the latches close
+# latch_open falls with the clk pin and rises once clk_d2 falls, so the latches close
 # through the A pin alone. The B arc only opens them, and what they pass goes
 # out on unconstrained outputs, so it is disabled. Through it the hold check
 # closes the latches 4 ns late. A generated clock on the gate does the same,
