@@ -272,11 +272,11 @@ The budgets are the architecture's CPU time a run.
 | macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 7 min 30 s (tt) | 3 min |
 | macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 9 min 16 s (tt) | |
 | model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 4 min 15 s to 6 min 56 s a run, 5 runs | 4 min |
-| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 2 min 35 s to 3 min 10 s a run, 5 runs | |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 1 min 21 s to 1 min 41 s a run, 5 runs | |
 | seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | under the 2 s sampling step (Icarus) | 1 min |
 | seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` | setup_slack_ns, hold_slack_ns, input_setup_ns, input_hold_ns, route_violations | under the 2 s sampling step (OpenSTA) | 10 min with the flow |
 | sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 17 min 37 s for 150 runs, 4 s to 10 s each | 5 s a sample |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 29 s for 94 runs, 0 s to 1 s each | 2 s a sample |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 16 s for the 57 sampled runs of 150, 0 s to 1 s each | 2 s a sample |
 | cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 11 s for 42 runs, 0 s to 1 s each | |
 | cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 15 min 40 s for 150 runs, 4 s to 9 s each | |
 | wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 5 min 41 s for 151 runs, 0 s to 4 s each | |
