@@ -44,6 +44,17 @@ SLOW_SLEEP_NS = 2000.0
 SLOW_REQUESTS = 2
 
 
+# The split at se grows by about 4 mV a picosecond at ss, and at the default
+# truncation-error tolerance (7) the 100 ps step leaves the clock-to-wordline
+# and clock-to-se times of the row path about 0.1 ns late. At 1 they come
+# within 10 ps of a 10 ps step for about 1.6 times the CPU, so the benches
+# that time the read use it.
+READ_TOLERANCE = [
+    "* truncation-error tolerance for picosecond timing of the read",
+    ".option trtol=1",
+]
+
+
 def input_timing(path=SDC):
     """Setup and hold of the inputs at the clk pin, in ns, as the constraints state them."""
     text = Path(path).read_text()
@@ -413,6 +424,7 @@ def macro_read(netlist_path):
     lines += sequencer_ic(netlist_path, READY_STATE)
     lines += ["", "* row 0 holds the word, row 15 its complement, the others the pattern"]
     lines += cell_ic(start)
+    lines += ["", *READ_TOLERANCE]
     lines += control(stimulus, save_list(bitline_nodes() + step_nodes())) + start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

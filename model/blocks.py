@@ -238,6 +238,7 @@ def row_path_deck(header, netlist, vdd):
                                                    gen_benches.READY_STATE)]
 
     half = vdd / 2
+    lines += ["", *gen_benches.READ_TOLERANCE]
     lines += [
         "",
         ".control",
