@@ -494,12 +494,11 @@ merged.
      - Test or run
    * - A1
      - high
-     - Input delay cells and an or2_4 latch clock added 20 to 29 uW to the
-       sequencer's share of active power.
-     - One dlygate4sd3_1 an input; latches opened by a nor2_2 of clk and
-       clk_d2.
-     - active_power on macro_power, active_power_words on
-       macro_power_words.
+     - Input delay cells and an or2_4 latch clock added 20 to 29 uW; the
+       model's split missed at ss by step error.
+     - One dlygate4sd3_1 an input; latches on a nor2_2; read benches at
+       trtol=1.
+     - active_power, active_power_words, model_split_agreement.
    * - A2
      - medium
      - The falling bitline drops by 83 to 96 % of vdd, so the read is not

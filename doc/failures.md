@@ -653,13 +653,32 @@ amplifier's input pair as its tail pulls their sources down.
 With the data and precharge latches on latch_gate, the model bench at ss gave
 a split of 945 mV against the transistors' 801 mV, 18.0 % apart against the
 15 % row, where a865d83 gave 885 against 796 mV (11.2 %). The other corners
-stayed within 4.2 to 9.2 %. In the model bench's row-path deck the clock to
-the wordline at 90 % moved from 1.866 to 1.905 ns and the clock to rd_go from
-1.343 to 1.388 ns. At ss the split grows by about 3.8 mV for each picosecond
-between the wordline and se (89.96 uA over 23.6 fF), and the macro's five
-reads on a865d83 spread from 796 to 900 mV for gaps within 30 ps of each
-other, so the benches' 100 ps step alone moves the split by tens of mV. The
-row-path deck is also the larger at every corner, by 4 to 11 %. The row is
-open in the pending list with its figure. Not tried yet: a row-path deck that
-reads as macro_read does, after a read of the complementary row, with a
-finer step in both.
+stayed within 4.2 to 9.2 %. In the row-path deck the clock to the wordline at
+90 % had moved from 1.866 to 1.905 ns and the clock to rd_go from 1.343 to
+1.388 ns, and at ss the split grows by about 3.8 mV for each picosecond
+between the wordline and se (89.96 uA over 23.6 fF).
+
+Cause: the simulator's step, not the circuit. At the default truncation-error
+tolerance (trtol 7) the 100 ps maximum step is taken through most edges, and
+the row-path deck at ss, run by hand from the model bench's folder, gave:
+
+| row-path deck at ss | clock to wordline (write) | clock to rd_go | se_delay | split at se |
+|---|---|---|---|---|
+| 100 ps, trtol 7 | 1.905 ns | 1.388 ns | 0.678 ns | 945 mV |
+| 20 ps, trtol 7 | 1.790 ns | 1.300 ns | 0.657 ns | 776 mV |
+| 10 ps, trtol 7 | 1.787 ns | 1.297 ns | 0.656 ns | 772 mV |
+| 100 ps, trtol 1 | 1.794 ns | 1.306 ns | 0.654 ns | 778 mV |
+
+The same change of tolerance moved the whole macro's split at ss from 801 to
+748 mV and the row path's from 945 to 778 mV, so the 18 % was the two decks'
+different step errors and not the circuit. The latch gate's 39 ps only moved
+where the error fell.
+
+Fix: macro_read and the model's row-path deck set trtol=1, which keeps the
+100 ps maximum step in quiet stretches and shortens it through the edges. The
+row path then takes 1.6 times its CPU, and macro_read at tt took 394 s of
+CPU in the model bench. The model bench then gave model_split_agreement of
+5.1 % at tt, 4.0 % at ss, 3.3 % at ff, 4.8 % at sf and 3.7 % at fs, and
+model_agreement within 0.8 % (the model bench on a35dacf, routed sequencer
+and extracted column). The other whole-macro benches keep the default
+tolerance. Their figures are not read to tens of picoseconds.
