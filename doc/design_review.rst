@@ -503,7 +503,8 @@ merged.
      - medium
      - The falling bitline drops by 83 to 96 % of vdd, so the read is not
        partial-swing.
-     - None kept. Two attempts are in the failures list.
+     - None kept after three attempts; the amplifier's kickback alone takes
+       29 % of vdd at ff.
      - read_swing on macro_read at every corner, open in the pending list.
    * - A3
      - low

@@ -648,6 +648,48 @@ of picoseconds of se. Part of the swing is not the cell's: in attempt 2's
 waves at tt the high bitline fell about 0.34 V after se, coupled through the
 amplifier's input pair as its tail pulls their sources down.
 
+Attempt 2 again at a truncation-error tolerance of 1 (see "Model's split at
+ss after the latch gate moved"): macro_read on a35dacf with attempt 2's
+decoder and se_delay, extracted column, gave a split of 76.6 mV at ss (row
+at least 100 mV) and a swing of 50.31 % at ff; at tt 244.9 mV and 44.6 %.
+The model's split error of attempt 2 came with the old tolerance, and these
+two misses leave it out on its own.
+
+Where the rest of the swing goes: the amplifier's kickback. With attempt 2's
+sizes, the row-path deck at ff (trtol 1) gives a split of 402 mV at se, and
+after se the high bitline falls by 0.58 V and the low one by 0.67 V while
+the wordline is already off. Both the input pair's sources (comm) and drains
+(int, int_b) fall to ground as the latch decides, so the channel of each
+6.4/0.25 um input device forms under a gate held by a floating bitline, and
+that charge comes off the bitline. At ff that is 29 % of vdd, whatever the
+se timing, and the 50 % row then leaves about 0.4 V for the split and the
+wordline's fall, against a split at ss that must stay above 100 mV.
+
+Attempt 3, a smaller input pair: each input device from 6.4 to 3.6 um
+(two fingers of 1.8 um, 0.9 um2), with attempt 2's decoder and se_delay.
+The row-path deck, its extracted column's input devices narrowed in a copy
+of the netlist, gave a swing of 45.0 % and a split of 442 mV at ff and
+26.4 % and 87.3 mV at ss; the kickback at ff fell from 0.58 to 0.44 V.
+sa_offset on the schematic amplifier then gave a sigma of 8.21 mV at ff,
+7.95 mV at tt and 7.83 mV at ss (30 samples each) against the
+specification's 8 mV, from 5.69 to 5.91 mV. It was not kept and was not
+drawn: the offset misses at ff, and the split at ss is below 100 mV.
+The kickback charge scales with the input pair's gate area and the offset's
+variance with its inverse, so this amplifier cannot meet both rows by its
+sizes alone.
+
+Not built: a second pair of devices of the input pair's size, gates on bl
+and blb and source and drain on se, so that se rising gives back the charge
+that the input pair takes. In a copy of the row-path deck (attempt 2's
+timing, se driver 60 um, schematic devices added to the extracted column
+and se loads on the other fifteen) the swing was 32.5 % at ff and 20.1 % at
+ss with splits of 568 and 255 mV, but the high bitline rose to 2.41 V at ff,
+0.43 V above vdd, and se's load grows by about 0.5 pF (estimate). Its offset, its power
+and the bitlines above vdd were not run, and gates of other devices on the
+bitlines depart from an amplifier whose bitlines drive only the gates of its
+input pair (the specification's own words). The row stays open with its
+figures after three attempts.
+
 ## Model's split at ss after the latch gate moved
 
 With the data and precharge latches on latch_gate, the model bench at ss gave
