@@ -501,10 +501,10 @@ merged.
      - active_power, active_power_words, model_split_agreement.
    * - A2
      - medium
-     - The falling bitline drops by 83 to 96 % of vdd, so the read is not
+     - The falling bitline drops by 80 to 94 % of vdd, so the read is not
        partial-swing.
-     - None kept after three attempts; the amplifier's kickback alone takes
-       29 % of vdd at ff.
+     - None kept after three attempts; near a partial swing the amplifier's
+       kickback alone takes 29 % of vdd at ff.
      - read_swing on macro_read at every corner, open in the pending list.
    * - A3
      - low

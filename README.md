@@ -5,10 +5,11 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for SKY130 at
 data out within 5 ns. An isolated-input latch sense amplifier fires when a
 sense-enable chain, whose slow stages pull down through copies of the cell's
 read stack, has let the split clear its offset, and the same sense enable
-cuts the selected wordline. The cut comes late for the cell's read current,
-so the falling bitline still drops by 83 to 96 % of vdd and the read is not
-yet partial-swing (read_swing, in the pending list). In sleep the array is fed
-at a reduced level through a diode-connected PMOS clamp beside the sleep switch,
+cuts the selected wordline. se fires on a split of 0.72 to 1.11 V, far more
+than the offset needs, and the low bitline falls 0.5 to 0.7 V further while
+the wordline is cut and the amplifier fires, so it drops by 80 to 94 % of vdd
+and the read is not yet partial-swing (read_swing, in the pending list). In
+sleep the array is fed at a reduced level through a diode-connected PMOS clamp beside the sleep switch,
 and the first read after wake is correct within 200 ns.
 
 Every analog block is a hand-written transistor netlist. The sequencer is
@@ -49,7 +50,7 @@ electrical table and the plots.
 ## Results
 
 The sign-off figures are from the `signoff run` of CI on this release
-(`.ci/run` on a clean clone of 6ca1e5a, which ended SIGNOFF OPEN for sram16x16, with read_swing and model_split_agreement open in the pending list, and SIGNOFF PASS for the column). Each row is
+(`.ci/run` on a clean clone of 48be9c7, which ended SIGNOFF OPEN for sram16x16, with read_swing open in the pending list, and SIGNOFF PASS for the column). Each row is
 judged at the corners that the specification's limits name, all five for the
 transistor rows, and a row with samples is judged on each of its fixed-seed
 mismatch samples at each of those corners. The limits are the
@@ -66,15 +67,15 @@ each dout.
 |---|---|---|---|---|---|
 | function_tt, bit errors of the whole macro's pattern | at most 0 | 0 at tt |  | extracted column | met |
 | function, the same at every corner | at most 0 | 0 at tt | 0 to 0 (5 values) | extracted column | met |
-| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.1202 ns at ss | 1.6926 to 3.1202 (5 values) | extracted column | met |
-| bitline_split at sense enable | at least 100 mV | 800.74 mV at ss | 800.74 to 1091.5 (5 values) | extracted column | met |
+| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.0447 ns at ss | 1.6188 to 3.0447 (5 values) | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 719.52 mV at sf | 719.52 to 1114.7 (5 values) | extracted column | met |
 | sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.905635 mV at ff, sigma of 30 samples | 5.6919 to 5.9056 (5 values) | schematic | met |
 | read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 258.92 mV at sf vdd=1.62 sample 20 | 258.92 to 419.53 (150 values) | schematic | met |
 | retention, bits lost, pattern woken by sleep, 2 samples at each corner | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
 | wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.327 ns at ss sample 1 | 21.683 to 33.327 (10 values) | extracted column | met |
 | retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944376 uA at ff |  | extracted column | met |
 | active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 356.249 uW at tt |  | extracted column | met |
-| model_agreement, model against transistors on read access | at most 15 % | 1.764 % at fs | 0.763 to 1.764 (5 values) | model and extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 0.785 % at sf | 0.248 to 0.785 (5 values) | model and extracted column | met |
 | logic_bench, seq_sim failures | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_reset, outputs unknown after reset | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0 ns, slow and fast corners |  | routed sequencer | met |
@@ -94,11 +95,11 @@ each dout.
 | wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.462 mV at ss sample 30 | 57.462 to 248.32 (150 values) | schematic | met |
 | wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.156375 nA at ff |  | schematic | met |
 | active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 364.95 uW at tt |  | extracted column | met |
-| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 96.3 % at ff | 83.48 to 96.3 (5 values) | extracted column | missed, pending |
-| model_split (own), the model's split at se | at least 100 mV | 882.13 mV at fs | 882.13 to 1192.1 (5 values) | model | met |
-| model_split_agreement (own), model against transistors on the split | at most 15 % | 18.035 % at ss | 4.242 to 18.035 (5 values) | model and extracted column | missed, pending |
-| wl_margin (own), access step 2 | at least 0 ns | 0.3981 ns at ff | 0.3981 to 0.7445 (5 values) | extracted column | met |
-| pre_margin (own), access step 5 | at least 0 ns | 0.2937 ns at ff | 0.2937 to 0.7577 (5 values) | extracted column | met |
+| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 94.04 % at ff | 79.94 to 94.04 (5 values) | extracted column | missed, pending |
+| model_split (own), the model's split at se | at least 100 mV | 754.11 mV at sf | 754.11 to 1151.1 (5 values) | model | met |
+| model_split_agreement (own), model against transistors on the split | at most 15 % | 5.079 % at tt | 3.266 to 5.079 (5 values) | model and extracted column | met |
+| wl_margin (own), access step 2 | at least 0 ns | 0.3931 ns at ff | 0.3931 to 0.7083 (5 values) | extracted column | met |
+| pre_margin (own), access step 5 | at least 0 ns | 0.285 ns at ss | 0.285 to 0.798 (5 values) | extracted column | met |
 
 The retention runs start each 10 us power-down from the settled sleep state of
 the same mismatch draw. The settled array supply is 1.18 to 1.19 V at tt,
@@ -159,12 +160,12 @@ their rows at every crossing. The slowest read of the range is at ss and 85 C,
 ![read at ss](doc/read_ss.png)
 
 A read of word 0 after word 15 in macro_read at ss, the corner of the longest
-access, extracted column (the CI run on 6ca1e5a). se fires about 2.05 ns after
-the clock pin and cuts the wordline, and dout follows about 1.07 ns later. The
-low bitline keeps falling after the cut, to about 0.27 V, so the read is not
-partial-swing (see the failures list), and the high bitline dips as the
-amplifier's tail pulls the input pair's sources down, then recovers through
-the keeper.
+access, extracted column (the CI run on 48be9c7). se fires 1.97 ns after the
+clock pin and cuts the wordline, and dout follows 0.88 to 1.07 ns later. The
+low bitline is at 0.90 V when se fires and keeps falling for about 0.5 ns, to
+0.37 V, where it stays until the precharge, so the read is not partial-swing
+(see the failures list). The high bitline dips by 0.32 V as the amplifier
+fires and is back within 0.1 V of vdd about 2.5 ns later.
 
 The datasheet (`doc/datasheet.md`) holds the other plots: access time against
 corner for the transistors and the model, the read butterfly at 1.62 V, the
@@ -246,17 +247,17 @@ writes its routed netlist with the wire capacitance of each net as SPICE
 and the macro benches from their scripts (`macro/gen_netlists.py`,
 `benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
 installs what it needs, builds everything, runs the tests and then
-`signoff run` on every configuration. The CI run on 6ca1e5a (a clean clone,
-empty HOME) took 88.8 min (5,325 s) of wall time on 8 cores, 80.0 min of it for the
-macro's rows and 4.5 min for its planted faults, against the specification's
+`signoff run` on every configuration. The CI run on 48be9c7 (a clean clone,
+empty HOME) took 95.9 min (5,755 s) of wall time on 8 cores, 84.4 min of it for
+the macro's rows and 8.0 min for its planted faults, against the specification's
 aim of 30 min (in the pending list). Six runs go at once, because each macro
-run holds about 3 GB. The whole run used 465 min of CPU (user and
-system time), so on 2 cores it could not take less than about 233 min; it was
+run holds about 3 GB. The whole run used 506 min of CPU (user and
+system time), so on 2 cores it could not take less than about 253 min; it was
 not run on 2 cores.
 
 ## Benches
 
-The CPU times are user plus system time of each run in the CI run on 6ca1e5a,
+The CPU times are user plus system time of each run in the CI run on 48be9c7,
 sampled from the process table every 2 s while six runs went at once, so each
 is up to 2 s short and a run shorter than that may be missed. The macro's
 configuration selects the KLU solver, and the column's keeps the default one.
@@ -264,24 +265,24 @@ The budgets are the architecture's CPU time a run.
 
 | bench | circuit and stimulus | figures | CPU time in CI | budget |
 |---|---|---|---|---|
-| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock, each input valid only from its setup time before the edge to its hold time after it | errors, input_setup_ns, input_hold_ns | 23 min 41 s to 29 min 16 s a run, 5 runs | 8 min |
-| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 4 min 17 s to 7 min 20 s a run, 5 runs | 2 min |
-| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 5 min 23 s to 13 min 32 s a run, 11 runs | 3 min for both power-downs |
-| macro_retention_complement | the same with the complement stored, woken by reset | the same | 4 min 58 s to 13 min 52 s a run, 10 runs | (in the line above) |
-| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 5 min 55 s (ss) | |
-| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 7 min 30 s (tt) | 3 min |
-| macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 9 min 16 s (tt) | |
-| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 4 min 15 s to 6 min 56 s a run, 5 runs | 4 min |
-| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 1 min 21 s to 1 min 41 s a run, 5 runs | |
+| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock, each input valid only from its setup time before the edge to its hold time after it | errors, input_setup_ns, input_hold_ns | 22 min 11 s to 28 min 29 s a run, 5 runs | 8 min |
+| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock, truncation-error tolerance 1 for the read's timing | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 7 min 13 s to 10 min 12 s a run, 5 runs | 2 min |
+| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 3 min 51 s to 16 min 3 s a run, 11 runs | 3 min for both power-downs |
+| macro_retention_complement | the same with the complement stored, woken by reset | the same | 4 min 51 s to 16 min 45 s a run, 10 runs | (in the line above) |
+| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 7 min 35 s (ss) | |
+| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 9 min 5 s (tt) | 3 min |
+| macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 9 min 45 s (tt) | |
+| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors; the row path and the transistor run at truncation-error tolerance 1 | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 10 min 26 s to 12 min 1 s a run, 5 runs | 4 min |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 2 min 20 s to 2 min 43 s a run, 5 runs | |
 | seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | under the 2 s sampling step (Icarus) | 1 min |
 | seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` | setup_slack_ns, hold_slack_ns, input_setup_ns, input_hold_ns, route_violations | under the 2 s sampling step (OpenSTA) | 10 min with the flow |
-| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 17 min 37 s for 150 runs, 4 s to 10 s each | 5 s a sample |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 16 s for the 57 sampled runs of 150, 0 s to 1 s each | 2 s a sample |
-| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 11 s for 42 runs, 0 s to 1 s each | |
-| cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 15 min 40 s for 150 runs, 4 s to 9 s each | |
-| wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 5 min 41 s for 151 runs, 0 s to 4 s each | |
-| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 45 s to 49 s a run, 5 runs | |
-| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 26 s to 32 s a run, 5 runs | |
+| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 14 min 54 s for 150 runs, 4 s to 9 s each | 5 s a sample |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 9 s for the 39 sampled runs of 150, 0 s to 1 s each | 2 s a sample |
+| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 11 s for 45 sampled runs of 150, under 1 s each | |
+| cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 16 min 42 s for 150 runs, 4 s to 9 s each | |
+| wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 5 min 52 s for 151 runs, 1 s to 4 s each | |
+| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 28 s to 38 s a run, 5 runs | |
+| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 13 s to 24 s a run, 5 runs | |
 
 Most of a macro run is its clock cycles and its initial solution, on a
 matrix of about 24,000 equations (the kit's transistors carry internal drain,
@@ -294,11 +295,12 @@ can start at its metastable point, so the read and function benches set
 every cell. macro_retention's 10 us power-down takes 43 time points, and its
 cost is the operating point and the wake, the read, the write and the cell
 check that follow. Against the
-architecture's budgets in this run: macro_rw takes 24 to 29 min a run
-against 8 min, macro_read 4.3 to 7.3 min against 2 min, each retention run 5
-to 14 min against 3 min for both power-downs, macro_power 7.5 min against
-3 min and the model bench 4.3 to 6.9 min against 4 min, while seq_sim and
-seq_flow stay within theirs. On 0a65086 macro_rw took 8 min 33 s and
+architecture's budgets in this run: macro_rw takes 22 to 28 min a run
+against 8 min, macro_read 7.2 to 10.2 min against 2 min, each retention run 4
+to 17 min against 3 min for both power-downs, macro_power 9.1 min against
+3 min and the model bench 10.4 to 12.0 min against 4 min, while seq_sim and
+seq_flow stay within theirs. The planted fault se_short took 12 min 48 s.
+On 0a65086 macro_rw took 8 min 33 s and
 macro_read 2 min 28 s at tt run alone; the benches of this release were not
 timed alone.
 

@@ -11,8 +11,8 @@ the macro reads correctly within 200 ns of wake.
 An isolated-input latch sense amplifier fires when a sense-enable chain, whose
 slow stages pull down through copies of the cell's read stack, has let the
 split clear its offset, and the same sense enable cuts the selected wordline.
-The falling bitline still drops by 83 to 96 % of vdd before the cut ends the
-read, so the read is not yet partial-swing. The analog blocks are
+se fires on a split of 0.72 to 1.11 V, and the falling bitline drops by 80
+to 94 % of vdd in a read, so the read is not yet partial-swing. The analog blocks are
 hand-written transistor netlists, the sequencer is SystemVerilog on
 sky130_fd_sc_hd taken through the kit's OpenROAD flow, and one column of
 sixteen cells with its precharge, write driver and sense amplifier is drawn.
@@ -98,7 +98,7 @@ in the synchronizer and one that finds vdda_ok high).
 The first read after a wake is served at the second rising edge after the
 edge that samples sleep low, once vdda_ok has risen within one clock period
 (16.3 ns at most, at ss), and at a later edge otherwise. Its data is correct
-one read access (3.12 ns at most) after that edge, so the first read after a
+one read access (3.04 ns at most) after that edge, so the first read after a
 wake is correct within 200 ns for clock periods up to 98 ns. At the 10 ns
 clock of the retention benches it is correct 21.7 to 33.3 ns after the wake
 edge, where at ss and sf vdda_ok comes after the first edge and the read is
@@ -113,7 +113,7 @@ undefined. Every other word keeps its data.
 
 ## Electrical characteristics
 
-The figures below are from the `signoff run` of CI on 6ca1e5a, at the five
+The figures below are from the `signoff run` of CI on 48be9c7, at the five
 corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors), ff (1.98 V, 85 C, low), sf (1.62 V, 0 C) and fs
 (1.62 V, 85 C). "Extracted column" means the transistor macro with its drawn
@@ -128,15 +128,15 @@ D input (sky130_fd_sc_hd__dfxtp_1) on each dout.
 |---|---|---|---|---|---|
 | function_tt, bit errors of the whole macro's pattern | at most 0 | 0 at tt |  | extracted column | met |
 | function, the same at every corner | at most 0 | 0 at tt | 0 to 0 (5 values) | extracted column | met |
-| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.1202 ns at ss | 1.6926 to 3.1202 (5 values) | extracted column | met |
-| bitline_split at sense enable | at least 100 mV | 800.74 mV at ss | 800.74 to 1091.5 (5 values) | extracted column | met |
+| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.0447 ns at ss | 1.6188 to 3.0447 (5 values) | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 719.52 mV at sf | 719.52 to 1114.7 (5 values) | extracted column | met |
 | sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.905635 mV at ff, sigma of 30 samples | 5.6919 to 5.9056 (5 values) | schematic | met |
 | read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 258.92 mV at sf vdd=1.62 sample 20 | 258.92 to 419.53 (150 values) | schematic | met |
 | retention, bits lost, pattern woken by sleep, 2 samples at each corner | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
 | wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.327 ns at ss sample 1 | 21.683 to 33.327 (10 values) | extracted column | met |
 | retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944376 uA at ff |  | extracted column | met |
 | active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 356.249 uW at tt |  | extracted column | met |
-| model_agreement, model against transistors on read access | at most 15 % | 1.764 % at fs | 0.763 to 1.764 (5 values) | model and extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 0.785 % at sf | 0.248 to 0.785 (5 values) | model and extracted column | met |
 | logic_bench, seq_sim failures | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_reset, outputs unknown after reset | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0 ns, slow and fast corners |  | routed sequencer | met |
@@ -156,11 +156,11 @@ D input (sky130_fd_sc_hd__dfxtp_1) on each dout.
 | wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.462 mV at ss sample 30 | 57.462 to 248.32 (150 values) | schematic | met |
 | wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.156375 nA at ff |  | schematic | met |
 | active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 364.95 uW at tt |  | extracted column | met |
-| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 96.3 % at ff | 83.48 to 96.3 (5 values) | extracted column | missed, pending |
-| model_split (own), the model's split at se | at least 100 mV | 882.13 mV at fs | 882.13 to 1192.1 (5 values) | model | met |
-| model_split_agreement (own), model against transistors on the split | at most 15 % | 18.035 % at ss | 4.242 to 18.035 (5 values) | model and extracted column | missed, pending |
-| wl_margin (own), access step 2 | at least 0 ns | 0.3981 ns at ff | 0.3981 to 0.7445 (5 values) | extracted column | met |
-| pre_margin (own), access step 5 | at least 0 ns | 0.2937 ns at ff | 0.2937 to 0.7577 (5 values) | extracted column | met |
+| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 94.04 % at ff | 79.94 to 94.04 (5 values) | extracted column | missed, pending |
+| model_split (own), the model's split at se | at least 100 mV | 754.11 mV at sf | 754.11 to 1151.1 (5 values) | model | met |
+| model_split_agreement (own), model against transistors on the split | at most 15 % | 5.079 % at tt | 3.266 to 5.079 (5 values) | model and extracted column | met |
+| wl_margin (own), access step 2 | at least 0 ns | 0.3931 ns at ff | 0.3931 to 0.7083 (5 values) | extracted column | met |
+| pre_margin (own), access step 5 | at least 0 ns | 0.285 ns at ss | 0.285 to 0.798 (5 values) | extracted column | met |
 
 ## Timing
 
@@ -170,9 +170,9 @@ D input (sky130_fd_sc_hd__dfxtp_1) on each dout.
 | clock high and low time | at least 5 ns each, as the benches run | benches |
 | cs, we, sleep, addr, din setup to the rising edge | 2.5 ns | macro_rw drives each input from 2.48 to 2.53 ns before its edge with 0 errors at every corner; OpenSTA needs at most 2.08 ns (cs, slow corner, 5 % derate, routed) |
 | cs, we, sleep, addr, din hold after the rising edge | 0 ns | macro_rw changes each input 0.05 to 0.07 ns before the clk pin crosses half supply with 0 errors at every corner; OpenSTA needs at most -0.32 ns (routed) |
-| read access, clk pin to dout, one kit flop's D input on each dout | 3.12 ns at most (ss); tt 2.26, ff 1.69, sf 2.97, fs 2.83 | extracted |
-| wl_en after the predecode lines and pre_n (access step 2) | 0.40 ns at least (ff); tt 0.52, ss 0.52, sf 0.74, fs 0.64 | extracted |
-| pre_n after the wordline and se (access step 5) | 0.29 ns at least (ff); tt 0.48, ss 0.35, sf 0.76, fs 0.59 | extracted |
+| read access, clk pin to dout, one kit flop's D input on each dout | 3.04 ns at most (ss); tt 2.14, ff 1.62, sf 2.86, fs 2.69 | extracted |
+| wl_en after the predecode lines and pre_n (access step 2) | 0.39 ns at least (ff); tt 0.49, ss 0.47, sf 0.71, fs 0.60 | extracted |
+| pre_n after the wordline and se (access step 5) | 0.29 ns at least (ss); tt 0.49, ff 0.32, sf 0.80, fs 0.62 | extracted |
 | wake edge to vdda_ok | 16.3 ns at most (ss); tt 3.7, ff 2.1, sf 10.3, fs 4.5 | extracted (macro_retention, 10 ns clock) |
 | sleep sampled low to ready | the first rising edge that finds vdda_ok high | seq_sim, macro_retention |
 | rst_n release to ready | the third rising edge, with vdda_ok high | seq_sim, macro_retention_complement |
@@ -199,7 +199,7 @@ leakage of the periphery and the sequencer on vdd, which stay powered.
 ## Plots
 
 Every plot is written by `doc/plots.py` from the output folder of the
-`signoff run` of CI on 6ca1e5a.
+`signoff run` of CI on 48be9c7.
 
 ![read at ss](read_ss.png)
 
