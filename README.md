@@ -9,8 +9,9 @@ cuts the selected wordline. se fires on a split of 0.72 to 1.11 V, far more
 than the offset needs, and the low bitline falls 0.5 to 0.7 V further while
 the wordline is cut and the amplifier fires, so it drops by 80 to 94 % of vdd
 and the read is not yet partial-swing (read_swing, in the pending list). In
-sleep the array is fed at a reduced level through a diode-connected PMOS clamp beside the sleep switch,
-and the first read after wake is correct within 200 ns.
+sleep the array is fed at a reduced level through a diode-connected PMOS
+clamp beside the sleep switch, and the first read after wake is correct
+within 200 ns.
 
 Every analog block is a hand-written transistor netlist. The sequencer is
 SystemVerilog on sky130_fd_sc_hd, placed and routed by the kit's OpenROAD flow,
