@@ -652,18 +652,23 @@ Attempt 2 again at a truncation-error tolerance of 1 (see "Model's split at
 ss after the latch gate moved"): macro_read on a35dacf with attempt 2's
 decoder and se_delay, extracted column, gave a split of 76.6 mV at ss (row
 at least 100 mV) and a swing of 50.31 % at ff; at tt 244.9 mV and 44.6 %.
-The model's split error of attempt 2 came with the old tolerance, and these
-two misses leave it out on its own.
+The model bench was not run on attempt 2 at this tolerance; these two misses
+leave it out on their own.
 
 Where the rest of the swing goes: the amplifier's kickback. With attempt 2's
 sizes, the row-path deck at ff (trtol 1) gives a split of 402 mV at se, and
 after se the high bitline falls by 0.58 V and the low one by 0.67 V while
-the wordline is already off. Both the input pair's sources (comm) and drains
-(int, int_b) fall to ground as the latch decides, so the channel of each
-6.4/0.25 um input device forms under a gate held by a floating bitline, and
-that charge comes off the bitline. At ff that is 29 % of vdd, whatever the
-se timing, and the 50 % row then leaves about 0.4 V for the split and the
-wordline's fall, against a split at ss that must stay above 100 mV.
+the wordline is already off. The tail and the latch pull the input pair's
+sources (comm) and drains (int, int_b) towards ground as the latch decides
+(from the circuit; those nodes were not saved in these runs), so the channel
+of each 6.4/0.25 um input device forms under a gate held by a floating
+bitline, and that charge comes off the bitline. The higher the bitlines stand when the
+amplifier fires, the more charge the channels take: with both bitlines near
+vdd, as a partial-swing read leaves them, it is 29 % of vdd at ff, where the
+macro as it is, whose low bitline is near ground by then, shows a dip of
+0.26 V on the high bitline. The 50 % row then leaves about 0.4 V for the
+split and the wordline's fall at ff, against a split at ss that must stay
+above 100 mV.
 
 Attempt 3, a smaller input pair: each input device from 6.4 to 3.6 um
 (two fingers of 1.8 um, 0.9 um2), with attempt 2's decoder and se_delay.
@@ -672,11 +677,11 @@ of the netlist, gave a swing of 45.0 % and a split of 442 mV at ff and
 26.4 % and 87.3 mV at ss; the kickback at ff fell from 0.58 to 0.44 V.
 sa_offset on the schematic amplifier then gave a sigma of 8.21 mV at ff,
 7.95 mV at tt and 7.83 mV at ss (30 samples each) against the
-specification's 8 mV, from 5.69 to 5.91 mV. It was not kept and was not
-drawn: the offset misses at ff, and the split at ss is below 100 mV.
-The kickback charge scales with the input pair's gate area and the offset's
-variance with its inverse, so this amplifier cannot meet both rows by its
-sizes alone.
+specification's 8 mV, where the amplifier as it is gives 5.69 to 5.91 mV.
+It was not kept and was not drawn: the offset misses at ff, and the split
+at ss is below 100 mV. The kickback charge grows with the input pair's gate
+area and the offset's variance with its inverse, so in this amplifier the
+pair's size trades one row against the other.
 
 Not built: a second pair of devices of the input pair's size, gates on bl
 and blb and source and drain on se, so that se rising gives back the charge
@@ -684,8 +689,9 @@ that the input pair takes. In a copy of the row-path deck (attempt 2's
 timing, se driver 60 um, schematic devices added to the extracted column
 and se loads on the other fifteen) the swing was 32.5 % at ff and 20.1 % at
 ss with splits of 568 and 255 mV, but the high bitline rose to 2.41 V at ff,
-0.43 V above vdd, and se's load grows by about 0.5 pF (estimate). Its offset, its power
-and the bitlines above vdd were not run, and gates of other devices on the
+0.43 V above vdd, and se's load grows by about 0.5 pF (estimate). Its
+offset, its power and the bitlines above vdd were not run, and gates of
+other devices on the
 bitlines depart from an amplifier whose bitlines drive only the gates of its
 input pair (the specification's own words). The row stays open with its
 figures after three attempts.
@@ -718,8 +724,10 @@ where the error fell.
 
 Fix: macro_read and the model's row-path deck set trtol=1, which keeps the
 100 ps maximum step in quiet stretches and shortens it through the edges. The
-row path then takes 1.6 times its CPU, and macro_read at tt took 394 s of
-CPU in the model bench. The model bench then gave model_split_agreement of
+row path then takes 1.6 times its CPU. In the CI run on 48be9c7 macro_read
+took 7.2 to 10.2 min of CPU a run, against 4.3 to 7.3 min on 6ca1e5a, and
+the model bench 10.4 to 12.0 min against 4.3 to 6.9 min. The model bench
+gave model_split_agreement of
 5.1 % at tt, 4.0 % at ss, 3.3 % at ff, 4.8 % at sf and 3.7 % at fs, and
 model_agreement within 0.8 % (the model bench on a35dacf, routed sequencer
 and extracted column). The other whole-macro benches keep the default
