@@ -98,7 +98,7 @@ in the synchronizer and one that finds vdda_ok high).
 The first read after a wake is served at the second rising edge after the
 edge that samples sleep low, once vdda_ok has risen within one clock period
 (16.3 ns at most, at ss), and at a later edge otherwise. Its data is correct
-one read access (3.04 ns at most) after that edge, so the first read after a
+one read access (3.05 ns at most) after that edge, so the first read after a
 wake is correct within 200 ns for clock periods up to 98 ns. At the 10 ns
 clock of the retention benches it is correct 21.7 to 33.3 ns after the wake
 edge, where at ss and sf vdda_ok comes after the first edge and the read is
@@ -170,9 +170,9 @@ D input (sky130_fd_sc_hd__dfxtp_1) on each dout.
 | clock high and low time | at least 5 ns each, as the benches run | benches |
 | cs, we, sleep, addr, din setup to the rising edge | 2.5 ns | macro_rw drives each input from 2.48 to 2.53 ns before its edge with 0 errors at every corner; OpenSTA needs at most 2.08 ns (cs, slow corner, 5 % derate, routed) |
 | cs, we, sleep, addr, din hold after the rising edge | 0 ns | macro_rw changes each input 0.05 to 0.07 ns before the clk pin crosses half supply with 0 errors at every corner; OpenSTA needs at most -0.32 ns (routed) |
-| read access, clk pin to dout, one kit flop's D input on each dout | 3.04 ns at most (ss); tt 2.14, ff 1.62, sf 2.86, fs 2.69 | extracted |
+| read access, clk pin to dout, one kit flop's D input on each dout | 3.05 ns at most (ss); tt 2.14, ff 1.62, sf 2.86, fs 2.69 | extracted |
 | wl_en after the predecode lines and pre_n (access step 2) | 0.39 ns at least (ff); tt 0.49, ss 0.47, sf 0.71, fs 0.60 | extracted |
-| pre_n after the wordline and se (access step 5) | 0.29 ns at least (ss); tt 0.49, ff 0.32, sf 0.80, fs 0.62 | extracted |
+| pre_n after the wordline and se (access step 5) | 0.28 ns at least (ss); tt 0.49, ff 0.32, sf 0.80, fs 0.62 | extracted |
 | wake edge to vdda_ok | 16.3 ns at most (ss); tt 3.7, ff 2.1, sf 10.3, fs 4.5 | extracted (macro_retention, 10 ns clock) |
 | sleep sampled low to ready | the first rising edge that finds vdda_ok high | seq_sim, macro_retention |
 | rst_n release to ready | the third rising edge, with vdda_ok high | seq_sim, macro_retention_complement |
