@@ -503,8 +503,9 @@ merged.
      - medium
      - The falling bitline drops by 80 to 94 % of vdd, so the read is not
        partial-swing.
-     - None kept after three attempts; near a partial swing the amplifier's
-       kickback alone takes 29 % of vdd at ff.
+     - None kept after four attempts. The input pair's kickback takes about
+       0.4 V at ff, and enable devices above the pair remove it but leave
+       21 to 24 of 30 offsets beyond 60 mV at tt.
      - read_swing on macro_read at every corner, open in the pending list.
    * - A3
      - low

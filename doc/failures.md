@@ -691,10 +691,48 @@ and se loads on the other fifteen) the swing was 32.5 % at ff and 20.1 % at
 ss with splits of 568 and 255 mV, but the high bitline rose to 2.41 V at ff,
 0.43 V above vdd, and se's load grows by about 0.5 pF (estimate). Its
 offset, its power and the bitlines above vdd were not run, and gates of
-other devices on the
-bitlines depart from an amplifier whose bitlines drive only the gates of its
-input pair (the specification's own words). The row stays open with its
-figures after three attempts.
+other devices on the bitlines depart from an amplifier whose bitlines drive only the gates of its
+input pair (the specification's own words).
+
+The kickback was then shown directly. In the row-path deck at ff with
+attempt 2's decoder and se_delay (trtol 1, the circuit of 9e22e65 otherwise),
+the high bitline falls to 480 mV below vdd after se. With the gates of the
+four input devices of the extracted column moved from the bitlines to vdd in
+a copy of the deck, it falls to 71 mV below vdd, so the input pair takes
+about 0.41 V of it.
+
+Attempt 4, enable devices above the input pair: an NMOS of 3.2/0.15 um, gate
+on se, in series above each input finger, between it and the latch's int or
+int_b, with the input sources on vss and no tail. The last read leaves the
+pair's drains low, so the channels are formed while the bitlines split and
+the latch takes no charge from them when it fires. In copies of the
+row-path deck (attempt 2's decoder, extracted column with its amplifier's
+devices rewired by a script, schematic amplifiers as se load on the other
+fifteen columns) the kickback was gone:
+
+| se_delay | corner | split at se | swing | high bitline dip |
+|---|---|---|---|---|
+| attempt 2's | ff | 397 mV | 25.0 % | 18 mV |
+| attempt 2's | ss | 105 mV | 10.9 % | 31 mV |
+| gate loads 1/0.5 and 0.42/0.5 um | ff | 528 mV | 32.4 % | 18 mV |
+| gate loads 1/0.5 and 0.42/0.5 um | ss | 200 mV | 18.7 % | 32 mV |
+
+sa_offset on the schematic amplifier at tt (30 samples) then failed: 23 of
+30 samples decided the same way at +60 and -60 mV. With the tail kept under
+the pair (gate on se) it was 21 of 30, with a 6/0.15 um tail 21 of 30, and
+without the int precharge (tail kept) 24 of 30. In a run without mismatch at tt, at
++60 mV and with the tail kept, int and int_b fall from 2.02 to 0.90 V
+within 0.1 ns of se and are then 8 mV apart, while the outputs have fallen
+by 0.2 V. int shares its charge with the pair's drains and comm, which sit
+low, and comm rises to 0.57 V, which leaves the pair in triode with about
+35 mV across it, so it adds almost no gain over the latch's own mismatch.
+The column was drawn with the enable devices and the sources on vss (DRC
+and LVS clean, systematic offset -1.30 mV at worst on the column bench),
+but neither the drawing nor the timing was kept: the amplifier misses its
+offset. An input
+pair that holds its channel needs its drains low, and one that gains over
+the latch needs them high when the latch fires. The row stays open with its
+figures after four attempts.
 
 ## Model's split at ss after the latch gate moved
 
