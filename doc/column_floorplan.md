@@ -82,10 +82,10 @@ and its differential part.
 | block | size (um) |
 |---|---|
 | bitcell | 4.6 x 1.65 |
-| precharge | 4.6 x 2.9, the top 1.32 um kept clear so its well stays 1.27 um from the array well |
+| precharge | 4.6 x 6.2, with a 2.5/1.3 load capacitor centred on each bitline track above the precharge row. The gates are on a vss line tied to the edge straps, and the top 1.32 um is kept clear so that the well stays 1.27 um from the array well |
 | write driver | 4.6 x 4.99, its two pull-down stacks side by side with the gate contacts between them |
 | sense amplifier | 4.6 x 21.505 |
-| column | 4.6 x 56.215 (258.6 um2) |
+| column | 4.6 x 59.515 (273.8 um2) |
 
 The bitcell's height is set by its pull-up strip (q drain, qb gate, vdda, q
 gate, qb drain) between the wordline poly and the mirrored row. Row 0 is
