@@ -13,6 +13,6 @@ xeq bl pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * The input pair's channels take about 15 fC from each bitline when the amplifier
 * fires. On a 24 fF bitline of sixteen cells that pulled both bitlines down by up to
 * 0.58 V, most of a partial-swing read.
-xcap_bl  bl  vss bl  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 27 fF while the bitline stays above its threshold, halving the kickback, and less on a written bitline near 0 V
-xcap_blb blb vss blb vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches xcap_bl
+xcap_bl  bl  vss bl  vdd sky130_fd_pr__pfet_01v8 w=2 l=1.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 22 fF while the bitline stays above its threshold, which takes a third off the kickback; a wider one costs more in every write than it saves in the reads
+xcap_blb blb vss blb vdd sky130_fd_pr__pfet_01v8 w=2 l=1.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xcap_bl
 .ends precharge

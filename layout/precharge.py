@@ -20,13 +20,13 @@ ROW = 0.4
 GATES = (1.745, 2.225, 2.705)
 BAR = ROW + 1.32
 
-# bitline load capacitors, one 2.5/1.3 finger centred on each track
+# bitline load capacitors, one 2/1.3 finger centred on each track
 CAP_Y = 2.2
-CAP_W = 2.5
+CAP_W = 2.0
 CAP_L = 1.3
 CAP_HALF = 0.95
 CAP_CONTACT_X = 0.8
-CAP_CONTACTS = 7
+CAP_CONTACTS = 5
 VSS_Y = 5.02
 
 
