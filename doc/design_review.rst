@@ -503,10 +503,10 @@ merged.
      - medium
      - The falling bitline drops by 80 to 94 % of vdd, so the read is not
        partial-swing.
-     - None kept after four attempts. The input pair's kickback takes about
-       0.4 V at ff, and enable devices above the pair remove it but leave
-       21 to 24 of 30 offsets beyond 60 mV at tt.
-     - read_swing on macro_read at every corner, open in the pending list.
+     - A 2/1.3 um PMOS load capacitor on each bitline against the input
+       pair's kickback, a 4 um wordline cut and an earlier se. Active power
+       rises from 356 to 389 uW.
+     - read_swing on macro_read at every corner.
    * - A3
      - low
      - The documents gave a wake count that no longer exists and no clock for

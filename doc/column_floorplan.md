@@ -98,7 +98,7 @@ write driver, because the centre track carries vdda in the array and din and
 dout in the periphery.
 
 The extraction (`signoff extract signoff/column.toml column`, capacitance only)
-gives 13.2 fF of wiring on bl and 13.1 fF on blb, of which about 2.5 fF couples
+gives 13.1 fF of wiring on bl and 13.0 fF on blb, of which about 2.5 fF couples
 to the amplifier's int, set, comm and out nodes, and 1.59 fF on each
 wordline. In the column, int and int_b extract to 4.61 and 4.62 fF and out and
 out_b to 5.74 and 5.65 fF. Three abutted columns passed both DRC decks
