@@ -15,7 +15,7 @@ xnand_nb  s2   pb    vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xdrv_pse wl_s se   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series cut device, as wide as the driver so the pair acts as 3 um
 xdrv_p   wl   nand wl_s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the drawn wordline carries about 25 fF of wire and 32 access gates, and 3 um let se meet it at half swing at sf
 xdrv_n   wl   nand vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds an unselected wordline low against bitline coupling
-xdrv_nse wl   se   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the wordline down within about 100 ps of se, so the low bitline stops above half of vdd; 8 um was faster but cost more on se than it saved on the bitlines
+xdrv_nse wl   se   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the selected wordline down within about 100 ps of se
 .ends decoder_row
 
 .subckt row_decoder pd_a0 pd_a1 pd_a2 pd_a3 pd_b0 pd_b1 pd_b2 pd_b3 wl_en se

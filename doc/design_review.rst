@@ -503,10 +503,10 @@ merged.
      - medium
      - The falling bitline drops by 80 to 94 % of vdd, so the read is not
        partial-swing.
-     - A 2/1.3 um PMOS load capacitor on each bitline against the input
-       pair's kickback, a 4 um wordline cut and an earlier se. Active power
-       rises from 356 to 389 uW.
-     - read_swing on macro_read at every corner.
+     - None kept after five attempts. Enable devices above the input pair
+       lose the offset; bitline load capacitors met the row but misread after
+       wake at sf and left 2.2 uW of power margin.
+     - read_swing on macro_read at every corner, open in the pending list.
    * - A3
      - low
      - The documents gave a wake count that no longer exists and no clock for

@@ -66,6 +66,10 @@ def draw(layout):
         wordlines.append(trans * db.DPoint(bitcell.VDDA_X, bitcell.STRAP_Y))
     array_top = array_y + ROWS * bitcell.HEIGHT
 
+    # run the vss straps past the precharge, which has no vss
+    for left in (0, WIDTH - 0.15):
+        box(top, "met2", left, charge_y, left + 0.15, array_y)
+
     # bring din on met3 up to the write driver
     box(top, "met3", write_driver.DIN_X - 0.15, 0, write_driver.DIN_X + 0.15, driver_y)
 

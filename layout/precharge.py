@@ -9,8 +9,7 @@ WIDTH = 4.6
 
 # The top 1.32 um stays free of well, because the array well on vdda reaches
 # 0.045 um below the array's edge and must keep 1.27 um from this well on vdd.
-HEIGHT = 6.2
-WELL_TOP = HEIGHT - 1.32
+HEIGHT = 2.9
 
 BL_X = 1.15
 BLB_X = 3.45
@@ -20,22 +19,13 @@ ROW = 0.4
 GATES = (1.745, 2.225, 2.705)
 BAR = ROW + 1.32
 
-# bitline load capacitors, one 2/1.3 finger centred on each track
-CAP_Y = 2.2
-CAP_W = 2.0
-CAP_L = 1.3
-CAP_HALF = 0.95
-CAP_CONTACT_X = 0.8
-CAP_CONTACTS = 5
-VSS_Y = 5.02
-
 
 def draw(layout):
     cell = layout.create_cell("precharge")
     box(cell, "boundary", 0, 0, WIDTH, HEIGHT)
 
     # draw the well and the vdd rail, which merge with the write driver's below
-    box(cell, "nwell", 0, 0, WIDTH, WELL_TOP)
+    box(cell, "nwell", 0, 0, WIDTH, ROW + 1.18)
     box(cell, "met1", 0, 0, WIDTH, 0.3)
 
     # draw the row, narrowed to 0.84 um under the equalizer
@@ -77,45 +67,13 @@ def draw(layout):
         layers.via(cell, track, ROW + 0.5)
         box(cell, "met1", min(x, track) - 0.16, ROW + 0.37, max(x, track) + 0.16, ROW + 0.63)
 
-    # Draw the capacitors with their gates contacted above the well. Each is symmetric
-    # about its own track, so the pair stays mirrored about the column centre.
-    middle = CAP_Y + CAP_W / 2
-    for track in (BL_X, BLB_X):
-        box(cell, "diff", track - CAP_HALF, CAP_Y, track + CAP_HALF, CAP_Y + CAP_W)
-        box(cell, "poly", track - CAP_L / 2, CAP_Y - 0.13, track + CAP_L / 2, VSS_Y + 0.135)
-        layers.licon(cell, track, VSS_Y)
-        box(cell, "npc", track - 0.185, VSS_Y - 0.185, track + 0.185, VSS_Y + 0.185)
-        box(cell, "li", track - 0.085, VSS_Y - 0.165, track + 0.085, VSS_Y + 0.165)
-        square(cell, "mcon", track, VSS_Y, layers.MCON)
-
-        # tie both diffusion sides to the track
-        for x in (track - CAP_CONTACT_X, track + CAP_CONTACT_X):
-            for index in range(CAP_CONTACTS):
-                layers.licon(cell, x, middle + (index - (CAP_CONTACTS - 1) / 2) * 0.34)
-            reach = (CAP_CONTACTS - 1) / 2 * 0.34 + 0.165
-            box(cell, "li", x - 0.085, middle - reach, x + 0.085, middle + reach)
-            square(cell, "mcon", x, middle, layers.MCON)
-        box(cell, "met1", track - CAP_CONTACT_X - 0.145, middle - 0.13, track + CAP_CONTACT_X + 0.145, middle + 0.13)
-        layers.via(cell, track, middle)
-
-    # Run the capacitor implant to the column edges, where the neighbour's continues it.
-    box(cell, "psdm", 0, CAP_Y - 0.125, WIDTH, CAP_Y + CAP_W + 0.125)
-
-    # draw the vss line and tie it to the edge straps
-    box(cell, "met1", 0, VSS_Y - 0.13, WIDTH, VSS_Y + 0.13)
-    for x in (0.16, WIDTH - 0.16):
-        layers.via(cell, x, VSS_Y)
-
-    # run the bitline tracks and the vss edge straps
+    # run the bitline tracks
     for x in (BL_X, BLB_X):
         box(cell, "met2", x - 0.1, 0, x + 0.1, HEIGHT)
-    box(cell, "met2", 0, 0, 0.15, HEIGHT)
-    box(cell, "met2", WIDTH - 0.15, 0, WIDTH, HEIGHT)
 
     # label the ports
     for name, text, x, y in [("met2", "bl", BL_X, 2.0), ("met2", "blb", BLB_X, 2.0),
-                             ("met1", "pre_n", 3.5, BAR), ("met1", "vdd", 3.5, 0.15),
-                             ("met1", "vss", 2.3, VSS_Y)]:
+                             ("met1", "pre_n", 3.5, BAR), ("met1", "vdd", 3.5, 0.15)]:
         layers.label(cell, name, text, x, y)
     return cell
 

@@ -34,7 +34,7 @@ def column_netlist():
     lines += [
         "",
         "* periphery",
-        "xpre bl blb pre_n vdd vss precharge",
+        "xpre bl blb pre_n vdd precharge",
         "xwd bl blb din wen vdd vss write_driver",
         "xsa bl blb se sa_pre_n dout vdd vss sense_amp",
         ".ends column",

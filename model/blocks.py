@@ -219,7 +219,7 @@ def row_path_deck(header, netlist, vdd):
     lines += ["", "* column devices on the control lines, bitlines held precharged"]
     for bit in range(1, COLUMNS):
         lines += [
-            f"xpre{bit} vdd vdd pre_n vdd 0 precharge",
+            f"xpre{bit} vdd vdd pre_n vdd precharge",
             f"xwd{bit} vdd vdd din_q{bit} wen vdd 0 write_driver",
             f"xsa{bit} vdd 0 se sa_pre_n sa_out{bit} vdd 0 sense_amp",
         ]

@@ -5,13 +5,13 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for SKY130 at
 data out within 5 ns. An isolated-input latch sense amplifier fires when a
 sense-enable chain, whose slow stages pull down through copies of the cell's
 read stack, has let the split clear its offset, and the same sense enable
-cuts the selected wordline. The read is partial-swing. se fires on a split
-of 165 to 377 mV and the falling bitline drops by 29 to 39 % of vdd
-(macro_read on the extracted column, five corners), because a 2/1.3 um PMOS
-capacitor on each bitline keeps the input pair's kickback small. In sleep
-the array is fed at a reduced level through a diode-connected PMOS clamp
-beside the sleep switch, and the first read after wake is correct within
-200 ns.
+cuts the selected wordline. se fires on a split of 0.72 to 1.11 V, far more
+than the offset needs, and the low bitline falls 0.5 to 0.7 V further while
+the wordline is cut and the amplifier fires, so it drops by 80 to 94 % of vdd
+and the read is not yet partial-swing (read_swing, in the pending list). In
+sleep the array is fed at a reduced level through a diode-connected PMOS
+clamp beside the sleep switch, and the first read after wake is correct
+within 200 ns.
 
 Every analog block is a hand-written transistor netlist. The sequencer is
 SystemVerilog on sky130_fd_sc_hd, placed and routed by the kit's OpenROAD flow,
@@ -121,10 +121,9 @@ missing in the drawn column) fails the column's LVS.
 ![column layout](doc/column_layout.png)
 
 `layout/column.py` draws the column with klayout.db into
-`build/layout/column.gds` (`make layout`). It is 4.6 um wide and 59.5 um tall:
-the sense amplifier at the foot, then the write driver, the precharge with its
-two bitline load capacitors and sixteen bitcells of 4.6 x 1.65 um on the met2
-bitlines. The wordlines and the
+`build/layout/column.gds` (`make layout`). It is 4.6 um wide and 56.2 um tall:
+the sense amplifier at the foot, then the write driver, the precharge and
+sixteen bitcells of 4.6 x 1.65 um on the met2 bitlines. The wordlines and the
 control lines run across the full width, so that columns abut. The floorplan,
 the sense amplifier's common-centroid arrangement and the extracted loads are
 in `doc/column_floorplan.md`.

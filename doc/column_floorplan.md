@@ -37,7 +37,7 @@ amplifier. `layout/column.py` draws it with klayout.db into
 | per-column pins | din and dout on met2 at the bottom edge, on the centre line |
 | wells | one n-well stripe through all sixteen cells on vdda, at most 3.13 um wide, with one hvtp stripe along it and an n-tap in every cell; p-taps on both NMOS sides of the array in every cell; every periphery n-well spans the full width (or stays 0.635 um from each edge), is on vdd, has its own n-tap and lies at least 1.27 um from the array well; p-tap rows in the periphery keep every NMOS within 15 um of a tap |
 | column edges | nsdm, psdm, npc and the wordline poly either run to the edge or keep half the spacing rule from it; the write-driver pull-down stacks are stacked vertically |
-| bitline length | about 16 x 2.2 um of array and 18 um of periphery to the amplifier gates, about 53 um of met2 |
+| bitline length | about 16 x 2.2 um of array and 15 um of periphery to the amplifier gates, about 50 um of met2 |
 
 ## Sense amplifier
 
@@ -64,31 +64,28 @@ systematic offset at 8 to 12 mV per fF on int.
 
 | part | estimate |
 |---|---|
-| met2 wire, about 53 um, coupled to the vss strap beside it | 5 fF |
+| met2 wire, about 50 um, coupled to the vss strap beside it | 5 fF |
 | 16 access-device drains, shared contacts between mirrored rows | 3 fF |
 | precharge, equalizer and keeper drains | 3 fF |
 | write-driver drain | 1 fF |
 | amplifier input gate before se (its full inverted value is about 15 fF) | 5 fF |
-| load capacitor, 2/1.3 um PMOS with its gate on vss, while the bitline is above its threshold | about 22 fF |
-| total before se | about 39 fF |
+| total before se | about 17 fF, inside the architecture's 35 fF |
 
-When the amplifier fires, the channels of its input pair take about 15 fC
-from each bitline. Without the load capacitor that pulled both bitlines down
-by up to 0.58 V at ff, most of a partial-swing read. The capacitor takes
-about a third off that. Every write swings it too, down to where its
-channel is lost, so a larger one costs more power in the writes than the
-shallower reads save. column_read prints
-the high bitline's dip and its differential part.
+At the slowest corner for the cell (sf, 73 uA of read current on cell_snm) the
+bitline splits 100 mV in about 25 ps, and se arrives 150 to 300 ps after the
+wordline, so the split stays far above the 100 mV row. The lower load makes
+the kickback of se on the high bitline larger, so column_read prints the dip
+and its differential part.
 
 ## As drawn
 
 | block | size (um) |
 |---|---|
 | bitcell | 4.6 x 1.65 |
-| precharge | 4.6 x 6.2, with a 2/1.3 load capacitor centred on each bitline track above the precharge row. The gates are on a vss line tied to the edge straps, and the top 1.32 um is kept clear so that the well stays 1.27 um from the array well |
+| precharge | 4.6 x 2.9, the top 1.32 um kept clear so its well stays 1.27 um from the array well |
 | write driver | 4.6 x 4.99, its two pull-down stacks side by side with the gate contacts between them |
 | sense amplifier | 4.6 x 21.505 |
-| column | 4.6 x 59.515 (273.8 um2) |
+| column | 4.6 x 56.215 (258.6 um2) |
 
 The bitcell's height is set by its pull-up strip (q drain, qb gate, vdda, q
 gate, qb drain) between the wordline poly and the mirrored row. Row 0 is
@@ -98,8 +95,7 @@ write driver, because the centre track carries vdda in the array and din and
 dout in the periphery.
 
 The extraction (`signoff extract signoff/column.toml column`, capacitance only)
-gives 13.1 fF of wiring on bl and 13.0 fF on blb, of which about 2.5 fF couples
+gives 12.1 fF of wiring on bl and 12.0 fF on blb, of which about 2.4 fF couples
 to the amplifier's int, set, comm and out nodes, and 1.59 fF on each
-wordline. In the column, int and int_b extract to 4.61 and 4.62 fF and out and
-out_b to 5.74 and 5.65 fF. Three abutted columns passed both DRC decks
-before the load capacitors were added, and that check was not run again.
+wordline. int and int_b extract to 4.51 fF each and out and out_b to 5.62 and
+5.53 fF in the amplifier alone. Three abutted columns pass both DRC decks.

@@ -729,34 +729,32 @@ low, and comm rises to 0.57 V, which leaves the pair in triode with about
 The column was drawn with the enable devices and the sources on vss (DRC
 and LVS clean, systematic offset -1.30 mV at worst on the column bench),
 but neither the drawing nor the timing was kept: the amplifier misses its
-offset. An input pair that holds its channel needs its drains low, and one
-that gains over the latch needs them high when the latch fires.
+offset. An input
+pair that holds its channel needs its drains low, and one that gains over
+the latch needs them high when the latch fires.
 
-Attempt 5, kept: a load capacitor on each bitline, so that the same channel
-charge moves the bitlines less. Each is a PMOS of 2/1.3 um in the precharge,
-gate on vss and both diffusions on its bitline, about 22 fF while the
-bitline is above the device's threshold. With it come attempt 2's faster
-cut (here 4 um) and tracked stacks at 1.25 times the cell, with gate loads
-of 1/1 and 0.42/0.5 um. A first sizing, 2.5/1.3 um capacitors with 8 um
-cuts and a 24/12 um se driver, gave a swing of 28.9 to 36.2 % on macro_read
-but 404.5 uW on macro_power at tt. With a current probe on each block's
-supply in a copy of that deck, the columns drew 106.1 uA against 88.3 uA
-before and the se chain 22.6 uA against 13.9 uA. The capacitors lose most of
-their charge in every write, which costs more than the shallower reads save.
-The kept sizes give, on signoff sim of macro_read, macro_power,
-macro_power_words and the model bench on this design (extracted column):
-
-| figure | before (CI run on 48be9c7) | kept |
-|---|---|---|
-| swing at tt, ss, ff, sf, fs | 90.1, 79.9, 94.0, 82.0, 81.5 % | 36.5, 29.1, 39.2, 31.3, 33.5 % |
-| split at se, least | 719.5 mV (sf) | 164.8 mV (ss) |
-| read access at ss | 3.0447 ns | 3.0546 ns |
-| macro_power | 356.2 uW | 388.8 uW |
-| macro_power_words | 365.0 uW | 397.8 uW |
-| model_split_agreement at ss, ff | 4.0, 3.3 % | 0.08, 1.48 % |
-
-So the read is partial-swing at 9 % more active power, and
-macro_power_words keeps only 2.2 uW to its row.
+Attempt 5, a load capacitor on each bitline, so that the same channel charge
+moves the bitlines less: a PMOS in the precharge, gate on vss and both
+diffusions on its bitline, drawn in the column (DRC and LVS clean). With it
+came attempt 2's tracked stacks at 1.25 times the cell and a faster cut. A
+first sizing, 2.5/1.3 um capacitors with 8 um cuts and a 24/12 um se driver,
+gave a swing of 28.9 to 36.2 % on macro_read but 404.5 uW on macro_power at
+tt. With a current probe on each block's supply in a copy of that deck, the
+columns drew 106.1 uA against 88.3 uA before and the se chain 22.6 uA
+against 13.9 uA: the capacitors lose most of their charge in every write,
+which costs more than the shallower reads save. The second sizing (2/1.3 um
+capacitors, 4 um cuts, the se driver at 12/6 um, gate loads of 1/1 and
+0.42/0.5 um) went through CI on 90e93a2. It met read_swing (29.1 to 39.2 %),
+bitline_split (at least 164.8 mV), read_access (3.0546 ns at ss), both model
+agreements (at most 4.5 %), active_power (388.8 uW) and active_power_words
+(397.8 uW). But retention failed: the reads after wake at sf, mismatch
+sample 2, gave 6 wrong bits, with every cell still holding its state, so the
+split at se no longer clears that sample's offset right after wake. The
+planted se_short fault also no longer applied, because its patch was
+generated for an earlier sizing of the chain. The attempt was reverted. A
+later se would buy the split back, but macro_power_words had only 2.2 uW
+left to its row, and every extra millivolt of split costs read energy. The
+row stays open with its figures after five attempts.
 
 ## Model's split at ss after the latch gate moved
 
