@@ -691,8 +691,8 @@ and se loads on the other fifteen) the swing was 32.5 % at ff and 20.1 % at
 ss with splits of 568 and 255 mV, but the high bitline rose to 2.41 V at ff,
 0.43 V above vdd, and se's load grows by about 0.5 pF (estimate). Its
 offset, its power and the bitlines above vdd were not run, and gates of
-other devices on the bitlines depart from an amplifier whose bitlines drive only the gates of its
-input pair (the specification's own words).
+other devices on the bitlines depart from an amplifier whose bitlines drive
+only the gates of its input pair (the specification's own words).
 
 The kickback was then shown directly. In the row-path deck at ff with
 attempt 2's decoder and se_delay (trtol 1, the circuit of 9e22e65 otherwise),
@@ -720,8 +720,8 @@ fifteen columns) the kickback was gone:
 sa_offset on the schematic amplifier at tt (30 samples) then failed: 23 of
 30 samples decided the same way at +60 and -60 mV. With the tail kept under
 the pair (gate on se) it was 21 of 30, with a 6/0.15 um tail 21 of 30, and
-without the int precharge (tail kept) 24 of 30. In a run without mismatch at tt, at
-+60 mV and with the tail kept, int and int_b fall from 2.02 to 0.90 V
+without the int precharge (tail kept) 24 of 30. In a run without mismatch
+at tt, at +60 mV and with the tail kept, int and int_b fall from 2.02 to 0.90 V
 within 0.1 ns of se and are then 8 mV apart, while the outputs have fallen
 by 0.2 V. int shares its charge with the pair's drains and comm, which sit
 low, and comm rises to 0.57 V, which leaves the pair in triode with about
@@ -729,9 +729,8 @@ low, and comm rises to 0.57 V, which leaves the pair in triode with about
 The column was drawn with the enable devices and the sources on vss (DRC
 and LVS clean, systematic offset -1.30 mV at worst on the column bench),
 but neither the drawing nor the timing was kept: the amplifier misses its
-offset. An input
-pair that holds its channel needs its drains low, and one that gains over
-the latch needs them high when the latch fires.
+offset. An input pair that holds its channel needs its drains low, and one
+that gains over the latch needs them high when the latch fires.
 
 Attempt 5, a load capacitor on each bitline, so that the same channel charge
 moves the bitlines less: a PMOS in the precharge, gate on vss and both
@@ -748,13 +747,14 @@ capacitors, 4 um cuts, the se driver at 12/6 um, gate loads of 1/1 and
 bitline_split (at least 164.8 mV), read_access (3.0546 ns at ss), both model
 agreements (at most 4.5 %), active_power (388.8 uW) and active_power_words
 (397.8 uW). But retention failed: the reads after wake at sf, mismatch
-sample 2, gave 6 wrong bits, with every cell still holding its state, so the
-split at se no longer clears that sample's offset right after wake. The
-planted se_short fault also no longer applied, because its patch was
-generated for an earlier sizing of the chain. The attempt was reverted. A
-later se would buy the split back, but macro_power_words had only 2.2 uW
-left to its row, and every extra millivolt of split costs read energy. The
-row stays open with its figures after five attempts.
+sample 2, gave 6 wrong bits, with every cell still holding its state. The
+waves of that run were not examined, so the cause is not known; the split
+at se, 164.8 mV at ss without mismatch against 719.5 mV before, is the
+likely place to look. The planted se_short fault also no longer applied,
+because its patch was generated for an earlier sizing of the chain. The
+attempt was reverted. A later se was not tried; it would cost read energy,
+and macro_power_words had only 2.2 uW left to its row. The row stays open
+with its figures after five attempts.
 
 ## Model's split at ss after the latch gate moved
 
