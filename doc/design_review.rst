@@ -504,8 +504,8 @@ merged.
      - The falling bitline drops by 80 to 94 % of vdd, so the read is not
        partial-swing.
      - None kept after five attempts. Enable devices above the input pair
-       lose the offset; bitline load capacitors met the row but misread after
-       wake at sf and left 2.2 uW of power margin.
+       lose the offset. Bitline load capacitors met the row but misread a
+       second read after wake at sf and left 2.2 uW of power margin.
      - read_swing on macro_read at every corner, open in the pending list.
    * - A3
      - low

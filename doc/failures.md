@@ -746,11 +746,14 @@ capacitors, 4 um cuts, the se driver at 12/6 um, gate loads of 1/1 and
 0.42/0.5 um) went through CI on 90e93a2. It met read_swing (29.1 to 39.2 %),
 bitline_split (at least 164.8 mV), read_access (3.0546 ns at ss), both model
 agreements (at most 4.5 %), active_power (388.8 uW) and active_power_words
-(397.8 uW). But retention failed: the reads after wake at sf, mismatch
-sample 2, gave 6 wrong bits, with every cell still holding its state. The
-waves of that run were not examined, so the cause is not known; the split
-at se, 164.8 mV at ss without mismatch against 719.5 mV before, is the
-likely place to look. The planted se_short fault also no longer applied,
+(397.8 uW). But retention failed at sf, mismatch sample 2: the first read
+after wake gave the word right (0xa5c3), and the second read of the same
+word one cycle later gave 0xe41b (bits 3, 4, 6, 7, 8 and 14 wrong), with
+vdda back at 1.62 V and every cell still holding its state at the end. The
+bench saves no bitline, so the cause is not known. The split at se, 164.8
+mV at ss without mismatch against 719.5 mV before, and the restore of the
+larger bitlines between two reads of the same word, which macro_read never
+does, are the places to look. The planted se_short fault also no longer applied,
 because its patch was generated for an earlier sizing of the chain. The
 attempt was reverted. A later se was not tried; it would cost read energy,
 and macro_power_words had only 2.2 uW left to its row. The row stays open
