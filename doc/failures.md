@@ -721,8 +721,8 @@ sa_offset on the schematic amplifier at tt (30 samples) then failed: 23 of
 30 samples decided the same way at +60 and -60 mV. With the tail kept under
 the pair (gate on se) it was 21 of 30, with a 6/0.15 um tail 21 of 30, and
 without the int precharge (tail kept) 24 of 30. In a run without mismatch
-at tt, at +60 mV and with the tail kept, int and int_b fall from 2.02 to 0.90 V
-within 0.1 ns of se and are then 8 mV apart, while the outputs have fallen
+at tt, at +60 mV and with the tail kept, int and int_b fall from 2.02 to
+0.90 V within 0.1 ns of se and are then 8 mV apart, while the outputs have fallen
 by 0.2 V. int shares its charge with the pair's drains and comm, which sit
 low, and comm rises to 0.57 V, which leaves the pair in triode with about
 35 mV across it, so it adds almost no gain over the latch's own mismatch.
@@ -750,11 +750,12 @@ agreements (at most 4.5 %), active_power (388.8 uW) and active_power_words
 after wake gave the word right (0xa5c3), and the second read of the same
 word one cycle later gave 0xe41b (bits 3, 4, 6, 7, 8 and 14 wrong), with
 vdda back at 1.62 V and every cell still holding its state at the end. The
-bench saves no bitline, so the cause is not known. The split at se, 164.8
-mV at ss without mismatch against 719.5 mV before, and the restore of the
-larger bitlines between two reads of the same word, which macro_read never
-does, are the places to look. The planted se_short fault also no longer applied,
-because its patch was generated for an earlier sizing of the chain. The
+bench saves no bitline, so the cause is not known. The split at se (on
+macro_read without mismatch 183.7 mV at sf and 164.8 mV at ss, against
+719.5 mV at sf before) and the restore of the larger bitlines between two
+reads of the same word, which macro_read never does, are the places to
+look. The planted se_short fault also no longer applied, because its patch
+was generated for an earlier sizing of the chain. The
 attempt was reverted. A later se was not tried; it would cost read energy,
 and macro_power_words had only 2.2 uW left to its row. The row stays open
 with its figures after five attempts.
