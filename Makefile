@@ -44,9 +44,15 @@ $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
 	rm -rf $(FLOW_BUILD)/orfs
 	$(PYTHON) flow/seq_flow.py build --work $(FLOW_BUILD)/orfs
 
-# Routed sequencer SPICE netlist with its wire capacitance
-$(FLOW_BUILD)/sram_sequencer.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef flow/routed_to_spice.py
-	$(PYTHON) flow/routed_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
+# Kit cells of the routed sequencer, extracted from the kit's layouts
+$(FLOW_BUILD)/kit_cells.spice: $(FLOW_RESULTS)/6_final.v flow/kit_cells.py flow/routed_to_spice.py
+	$(PYTHON) flow/kit_cells.py $(FLOW_RESULTS)/6_final.v $@
+
+# Routed sequencer SPICE netlist with its wire capacitance and extracted cells
+$(FLOW_BUILD)/sram_sequencer.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+		$(FLOW_BUILD)/kit_cells.spice flow/routed_to_spice.py
+	$(PYTHON) flow/routed_to_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@ \
+	  --cells $(FLOW_BUILD)/kit_cells.spice
 
 clean:
 	rm -rf build/layout build/flow

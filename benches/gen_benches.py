@@ -399,7 +399,8 @@ def macro_rw(netlist_path):
     lines += ["", "* every cell starts at the complement of the bit written to it"]
     lines += cell_ic(start)
     inputs = [f"v({pin})" for pin in INPUTS if pin != "rst_n"]
-    lines += control(stimulus, save_list(cell_nodes() + inputs), checks, save_list(inputs))
+    written = inputs + ["v(xdut.xseq.latch_open)"]
+    lines += control(stimulus, save_list(cell_nodes() + written), checks, save_list(written))
     lines += start_lines(start)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -514,7 +515,11 @@ def flop_instances(netlist_path, names=()):
     """
     drivers = {}
     buffers = {}
-    for line in Path(netlist_path).read_text().splitlines():
+    text = Path(netlist_path).read_text()
+    block = re.search(r"^\.subckt\s+sram_sequencer\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise SystemExit(f"gen_benches: {netlist_path} holds no .subckt sram_sequencer")
+    for line in block.group(0).splitlines():
         words = line.split()
         if words and words[-1] in FLOP_NODES:
             drivers[words[-2]] = (words[0], words[-1])

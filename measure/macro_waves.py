@@ -402,6 +402,39 @@ def input_timing(waves, vdd, inputs):
     return min(setups), min(holds)
 
 
+def latch_window(waves, vdd):
+    """Shortest time latch_open spends above half supply in a low phase of the clock pin.
+
+    Each falling clock edge that a rising one follows opens a phase, which
+    ends EDGE_WINDOW_NS after that rising edge so that the latch gate's own
+    fall is taken in. A phase in which latch_open never rises gives 0.
+    """
+    time = waves["time"]
+    clock = wave(waves, "clk")
+    gate = wave(waves, "xdut.xseq.latch_open")
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    rises = crossings(time, clock, vdd / 2, rising=True)
+    opened = crossings(time, gate, vdd / 2, rising=True)
+    closed = crossings(time, gate, vdd / 2, rising=False)
+    widths = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if not len(later):
+            continue
+        end = later[0] + EDGE_WINDOW_NS * 1e-9
+        starts = opened[(opened > fall) & (opened < end)]
+        width = 0.0
+        for start in starts:
+            stops = closed[closed > start]
+            if not len(stops) or stops[0] > end:
+                raise MeasureError(f"latch_open opens at {start * 1e9:.3f} ns and stays open past the next clock edge")
+            width = max(width, float(stops[0] - start))
+        widths.append(width)
+    if not widths:
+        raise MeasureError("no low phase of the clock between two edges")
+    return min(widths)
+
+
 def run_arguments(parser, argv):
     """Run folder and supply, from the command line or from signoff's environment."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -415,7 +448,7 @@ def run_arguments(parser, argv):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "swing", "steps", "inputs"])
+    parser.add_argument("figures", nargs="+", choices=["errors", "access", "split", "swing", "steps", "inputs", "window"])
     args = run_arguments(parser, argv)
 
     try:
@@ -439,6 +472,8 @@ def main(argv=None):
             setup, hold = input_timing(waves, args.vdd, pins + [f"din{bit}" for bit in range(BITS)])
             print(f"input_setup_ns = {setup * 1e9:.4f}")
             print(f"input_hold_ns = {hold * 1e9:.4f}")
+        if "window" in args.figures:
+            print(f"latch_window_ns = {latch_window(waves, args.vdd) * 1e9:.4f}")
         if "access" in args.figures:
             print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
         if "split" in args.figures:

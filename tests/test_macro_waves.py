@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -269,3 +270,56 @@ def test_input_timing_missing_pin_fails():
     waves = input_waves({"cs": [10.3, 18.0]})
     with pytest.raises(macro_waves.MeasureError, match="no wave for din0"):
         macro_waves.input_timing(waves, VDD, ["cs", "din0"])
+
+
+def gate_waves(pulses, period=10e-9, cycles=3, edge=0.1e-9):
+    """Clock pin and latch_open, with one latch pulse (start after the fall, width) a low phase."""
+    time = np.arange(0, cycles * period + 1e-12, 0.01e-9)
+    clock = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    for cycle in range(cycles):
+        start = cycle * period
+        clock += np.clip((time - start) / edge, 0, 1) - np.clip((time - start - period / 2) / edge, 0, 1)
+    for cycle, pulse in enumerate(pulses):
+        if pulse is None:
+            continue
+        delay, width = pulse
+        start = cycle * period + period / 2 + delay
+        gate += np.clip((time - start) / edge, 0, 1) - np.clip((time - start - width) / edge, 0, 1)
+    return {"time": time, "v(clk)": clock * VDD, "v(xdut.xseq.latch_open)": gate * VDD}
+
+
+def test_latch_window_known_width():
+    waves = gate_waves([(2.0e-9, 1.5e-9), (2.0e-9, 1.5e-9)])
+    assert macro_waves.latch_window(waves, VDD) == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("pulses", [[(2.0e-9, 1.5e-9), (3.0e-9, 0.7e-9)],
+                                    [(3.0e-9, 0.7e-9), (2.0e-9, 1.5e-9)]])
+def test_latch_window_takes_the_shortest(pulses):
+    assert macro_waves.latch_window(gate_waves(pulses), VDD) == pytest.approx(0.7e-9, abs=0.02e-9)
+
+
+def test_latch_window_closed_phase_gives_zero():
+    waves = gate_waves([(2.0e-9, 1.5e-9), None])
+    assert macro_waves.latch_window(waves, VDD) == 0.0
+
+
+def test_latch_window_of_the_clock_low_phase_only():
+    # A gate high through the clock's high phase is no window of a low phase
+    waves = gate_waves([(2.0e-9, 1.5e-9), (2.0e-9, 1.5e-9)])
+    waves["v(xdut.xseq.latch_open)"] = np.roll(waves["v(xdut.xseq.latch_open)"], -500)
+    assert macro_waves.latch_window(waves, VDD) == 0.0
+
+
+def test_latch_window_open_past_the_edge_fails():
+    waves = gate_waves([(2.0e-9, 1.5e-9), (2.0e-9, 6.0e-9)])
+    with pytest.raises(macro_waves.MeasureError, match="stays open"):
+        macro_waves.latch_window(waves, VDD)
+
+
+def test_latch_window_without_gate_wave_fails():
+    waves = gate_waves([(2.0e-9, 1.5e-9), (2.0e-9, 1.5e-9)])
+    del waves["v(xdut.xseq.latch_open)"]
+    with pytest.raises(macro_waves.MeasureError, match="no wave"):
+        macro_waves.latch_window(waves, VDD)
