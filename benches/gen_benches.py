@@ -399,7 +399,7 @@ def macro_rw(netlist_path):
     lines += ["", "* every cell starts at the complement of the bit written to it"]
     lines += cell_ic(start)
     inputs = [f"v({pin})" for pin in INPUTS if pin != "rst_n"]
-    written = inputs + ["v(xdut.xseq.latch_open)"]
+    written = inputs + ["v(xdut.xseq.latch_open)", "v(xdut.xseq.data_open)"]
     lines += control(stimulus, save_list(cell_nodes() + written), checks, save_list(written))
     lines += start_lines(start)
     lines += [".endc", ".end", ""]
@@ -492,8 +492,10 @@ def macro_power_words(netlist_path):
 # Slave-latch storage node of each kit flop; Q follows it
 FLOP_NODES = {
     "sky130_fd_sc_hd__dfrtp_1": "a_1108_47#",
+    "sky130_fd_sc_hd__dfrtp_2": "a_1108_47#",
     "sky130_fd_sc_hd__dfrtp_4": "a_1108_47#",
     "sky130_fd_sc_hd__dfstp_1": "a_1032_413#",
+    "sky130_fd_sc_hd__dfstp_2": "a_1028_413#",
     "sky130_fd_sc_hd__dfstp_4": "a_1028_413#",
 }
 

@@ -4,16 +4,16 @@
 .subckt decoder_row pa pb wl_en se wl vdd vss
 
 * NAND3
-xnand_pen nand wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ wl_en falls last, so its pull-up turns the wide driver off at the end of a write
+xnand_pen nand wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wl_en falls last, so its pull-up turns the driver off at the end of a write; sixteen rows load wl_en, so it stays small
 xnand_pa  nand pa    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pd lines settle before wl_en
 xnand_pb  nand pb    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pd lines settle before wl_en
-xnand_nen nand wl_en s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three at 2 um pulls the 6 um driver gate down fast at sf
-xnand_na  s1   pa    s2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the top device
-xnand_nb  s2   pb    vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the top device
+xnand_nen nand wl_en s1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the predecode devices' width, to halve wl_en's gate load; the stack still turns the driver on within the wl_margin
+xnand_na  s1   pa    s2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um keeps the stack fast at sf, and the pd lines switch only with the address
+xnand_nb  s2   pb    vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the device above
 
 * Wordline driver, cut by se on a read
-xdrv_pse wl_s se   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series cut device, as wide as the driver so the pair acts as 3 um
-xdrv_p   wl   nand wl_s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the drawn wordline carries about 25 fF of wire and 32 access gates, and 3 um let se meet it at half swing at sf
+xdrv_pse wl_s se   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series cut device at half the driver's width: the pair acts as 2 um, so the wordline rises slower and se cuts it on a smaller split, and se's load from sixteen rows halves
+xdrv_p   wl   nand wl_s vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the drawn wordline carries about 25 fF of wire and 32 access gates; 6 um keeps the write's wordline rise short with the cut device in series
 xdrv_n   wl   nand vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds an unselected wordline low against bitline coupling
 xdrv_nse wl   se   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the selected wordline down within about 100 ps of se
 .ends decoder_row

@@ -21,6 +21,6 @@ xs4_n   n4  n3  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * Driver for 16 sense-amplifier tails, 16 wordline cuts and the se wire
 xs5_p   n5  n4  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out of about 3
 xs5_n   n5  n4  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
-xs6_p   se  n5  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ raises about 150 fF of se in under 100 ps
+xs6_p   se  n5  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ raises se, with the cut devices of sixteen rows and the amplifiers' enables on it, in under 100 ps
 xs6_n   se  n5  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the PMOS
 .ends se_delay

@@ -514,3 +514,24 @@ merged.
      - Wake by vdda_ok described; the datasheet gives the longest clock period
        for the 200 ns wake.
      - wake_edges, wake_slow_edges; seq_sim's ready-edge checks.
+   * - A4
+     - high
+     - With the kit cells' junctions, latch_open shrank to a 0.27 ns runt at
+       sf and every access failed.
+     - clk_d falls with clk_buf, and clk_d2 is one delay gate after the early
+       chain.
+     - function on macro_rw; latch_window and data_window at every corner.
+   * - A5
+     - medium
+     - With the kit cells' junctions, macro_power_words at tt rose to 436.9
+       uW.
+     - Data latches open only ahead of writes; smaller clock buffer, flops,
+       drivers and decoder devices on wl_en and se; two delay cells fewer.
+     - active_power, active_power_words.
+   * - A6
+     - low
+     - The documents gave read timing and power from runs without the kit
+       cells' junctions.
+     - Figures taken from the CI run with extracted kit cells, which each
+       table names.
+     - None; documents only.

@@ -26,12 +26,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Latch clock of the precharge and data latches
-# latch_open falls with the clk pin and rises once clk_d2 falls, so the latches close
-# through the A pin alone. The B arc only opens them, and what they pass goes
+# latch_open and data_open fall with the clk pin and rise once clk_d2 falls,
+# so the latches close through the A pin alone. The B arc only opens them, and what they pass goes
 # out on unconstrained outputs, so it is disabled. Through it the hold check
 # closes the latches 4 ns late. A generated clock on the gate does the same,
 # but in the flow's two-corner timing run its latency mixes the corners.
 set_disable_timing -from B -to Y [get_cells latch_gate]
+set_disable_timing -from B -to Y [get_cells data_latch_gate]
 
 # Detector output
 # vdda_ok rises once the array supply has recovered, at any time in the

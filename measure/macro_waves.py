@@ -402,16 +402,18 @@ def input_timing(waves, vdd, inputs):
     return min(setups), min(holds)
 
 
-def latch_window(waves, vdd):
-    """Shortest time latch_open spends above half supply in a low phase of the clock pin.
+def latch_window(waves, vdd, node="xdut.xseq.latch_open", every_phase=True):
+    """Shortest time a latch gate spends above half supply in a low phase of the clock pin.
 
     Each falling clock edge that a rising one follows opens a phase, which
     ends EDGE_WINDOW_NS after that rising edge so that the latch gate's own
-    fall is taken in. A phase in which latch_open never rises gives 0.
+    fall is taken in. A gate that must open in every phase gives 0 for a
+    phase in which it never rises; one that opens ahead of some edges only
+    is timed over the phases in which it opens.
     """
     time = waves["time"]
     clock = wave(waves, "clk")
-    gate = wave(waves, "xdut.xseq.latch_open")
+    gate = wave(waves, node)
     falls = crossings(time, clock, vdd / 2, rising=False)
     rises = crossings(time, clock, vdd / 2, rising=True)
     opened = crossings(time, gate, vdd / 2, rising=True)
@@ -423,15 +425,17 @@ def latch_window(waves, vdd):
             continue
         end = later[0] + EDGE_WINDOW_NS * 1e-9
         starts = opened[(opened > fall) & (opened < end)]
+        if not len(starts) and not every_phase:
+            continue
         width = 0.0
         for start in starts:
             stops = closed[closed > start]
             if not len(stops) or stops[0] > end:
-                raise MeasureError(f"latch_open opens at {start * 1e9:.3f} ns and stays open past the next clock edge")
+                raise MeasureError(f"{node} opens at {start * 1e9:.3f} ns and stays open past the next clock edge")
             width = max(width, float(stops[0] - start))
         widths.append(width)
     if not widths:
-        raise MeasureError("no low phase of the clock between two edges")
+        raise MeasureError(f"no low phase of the clock in which {node} can open")
     return min(widths)
 
 
@@ -474,6 +478,8 @@ def main(argv=None):
             print(f"input_hold_ns = {hold * 1e9:.4f}")
         if "window" in args.figures:
             print(f"latch_window_ns = {latch_window(waves, args.vdd) * 1e9:.4f}")
+            data = latch_window(waves, args.vdd, "xdut.xseq.data_open", every_phase=False)
+            print(f"data_window_ns = {data * 1e9:.4f}")
         if "access" in args.figures:
             print(f"access_ns = {access_times(waves, reads, args.vdd) * 1e9:.4f}")
         if "split" in args.figures:

@@ -40,11 +40,13 @@ module sram_sequencer (
   logic [3:0] pd_b_next;
   logic asleep;
   logic awake;
-  logic [2:0] early_chain;
-  logic [3:0] late_chain;
+  logic [1:0] early_chain;
   logic clk_d;
   logic clk_d2;
   logic latch_open;
+  logic we_n;
+  logic data_hold;
+  logic data_open;
   logic [15:0] din_delayed;
   logic precharge_enable;
   logic wl_gate;
@@ -54,7 +56,7 @@ module sram_sequencer (
   logic sense_gate;
 
   // Clock buffer
-  sky130_fd_sc_hd__clkbuf_16 clock_buffer (.A(clk), .X(clk_buf));
+  sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));
 
   // Delay control inputs
   // One delay cell on each control input outlasts the clock buffer's
@@ -77,8 +79,9 @@ module sram_sequencer (
   sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_pipe[1]), .X(reset_n));
 
   // Delay reset for the pd and sense flops
-  // The pd lines and sa_pre_n take reset through the cells of the late chain,
-  // so wl_en, wen and se fall first, as they do before clk_d2 in an access.
+  // The pd lines and sa_pre_n take reset through the three delay gates that
+  // lie between clk_buf and clk_d2, so wl_en, wen and se fall first, as they
+  // do before clk_d2 in an access.
   sky130_fd_sc_hd__dlygate4sd3_1  reset_delay0 (.A(reset_n),        .X(reset_chain[0]));
   sky130_fd_sc_hd__dlygate4sd3_1  reset_delay1 (.A(reset_chain[0]), .X(reset_chain[1]));
   sky130_fd_sc_hd__clkdlybuf4s25_1 reset_delay2 (.A(reset_chain[1]), .X(reset_chain[2]));
@@ -116,13 +119,13 @@ module sram_sequencer (
   // Register predecoded lines
   // These flops drive the decoder inputs directly, so they are sized for the
   // 30 fF line load; bit 0 resets high to keep each group one-hot.
-  sky130_fd_sc_hd__dfstp_4 pd_a_flop0 (.CLK(clk_buf), .D(pd_a_next[0]), .SET_B(reset_d2_n), .Q(pd_a[0]));
-  sky130_fd_sc_hd__dfstp_4 pd_b_flop0 (.CLK(clk_buf), .D(pd_b_next[0]), .SET_B(reset_d2_n), .Q(pd_b[0]));
+  sky130_fd_sc_hd__dfstp_2 pd_a_flop0 (.CLK(clk_buf), .D(pd_a_next[0]), .SET_B(reset_d2_n), .Q(pd_a[0]));
+  sky130_fd_sc_hd__dfstp_2 pd_b_flop0 (.CLK(clk_buf), .D(pd_b_next[0]), .SET_B(reset_d2_n), .Q(pd_b[0]));
 
   for (genvar bit_index = 1; bit_index < 4; bit_index++) begin : pd_flops
-    sky130_fd_sc_hd__dfrtp_4 pd_a_flop (.CLK(clk_buf), .D(pd_a_next[bit_index]),
+    sky130_fd_sc_hd__dfrtp_2 pd_a_flop (.CLK(clk_buf), .D(pd_a_next[bit_index]),
                                         .RESET_B(reset_d2_n), .Q(pd_a[bit_index]));
-    sky130_fd_sc_hd__dfrtp_4 pd_b_flop (.CLK(clk_buf), .D(pd_b_next[bit_index]),
+    sky130_fd_sc_hd__dfrtp_2 pd_b_flop (.CLK(clk_buf), .D(pd_b_next[bit_index]),
                                         .RESET_B(reset_d2_n), .Q(pd_b[bit_index]));
   end
 
@@ -152,24 +155,32 @@ module sram_sequencer (
   sky130_fd_sc_hd__nor2_1 detector_enable (.A(asleep), .B(ready), .Y(vdda_sense));
 
   // Delay wordline edge
-  // clk_d must rise after the predecode flops and pre_n have settled.
+  // clk_d must rise after the predecode flops and pre_n have settled. It
+  // falls with clk_buf, so the access ends at the falling clock edge.
   sky130_fd_sc_hd__dlygate4sd3_1  early_delay0 (.A(clk_buf),        .X(early_chain[0]));
   sky130_fd_sc_hd__clkdlybuf4s25_1 early_delay1 (.A(early_chain[0]), .X(early_chain[1]));
-  sky130_fd_sc_hd__clkbuf_1       early_delay2 (.A(early_chain[1]), .X(clk_d));
+  sky130_fd_sc_hd__and2_1         early_gate   (.A(clk_buf), .B(early_chain[1]), .X(clk_d));
 
   // Delay precharge edge
-  // clk_d2 lets the wordline and se fall before precharge returns. The slow
-  // delay gates vary little across corners, which holds the gap at ff.
-  sky130_fd_sc_hd__dlygate4sd3_1  late_delay0 (.A(clk_d),         .X(late_chain[0]));
-  sky130_fd_sc_hd__dlygate4sd3_1  late_delay1 (.A(late_chain[0]), .X(late_chain[1]));
-  sky130_fd_sc_hd__clkdlybuf4s25_1 late_delay2 (.A(late_chain[1]), .X(clk_d2));
+  // clk_d2 lets the wordline and se fall before precharge returns. It falls
+  // one delay gate after the early chain, whose own fall already lags
+  // clk_buf, so the three slow gates between the clock's fall and clk_d2's
+  // hold the gap at ff as a separate chain did.
+  sky130_fd_sc_hd__dlygate4sd3_1  late_delay   (.A(early_chain[1]), .X(clk_d2));
 
   // Open the latches
   // latch_open is high only while the clk pin and clk_d2 are both low. It
   // takes the pin ahead of the clock buffer, so the latches close one gate
   // after the rising edge, and they open only once clk_d2 has fallen, after
-  // wl_en and wen. A nor2_2 drives the seventeen latch gates.
-  sky130_fd_sc_hd__nor2_2 latch_gate (.A(clk), .B(clk_d2), .Y(latch_open));
+  // wl_en and wen. The data latches open only ahead of a write, since a read
+  // leaves din_q unused, and in reset, so that din_q is known once reset ends.
+  // They take the we pin itself, which may arrive as late as the setup time
+  // before the edge; a change of we at the edge comes after the pin has
+  // closed them.
+  sky130_fd_sc_hd__nor2_1 latch_gate (.A(clk), .B(clk_d2), .Y(latch_open));
+  sky130_fd_sc_hd__inv_1  write_request_inverter (.A(we), .Y(we_n));
+  sky130_fd_sc_hd__a21o_1 data_hold_gate (.A1(reset_n), .A2(we_n), .B1(clk_d2), .X(data_hold));
+  sky130_fd_sc_hd__nor2_4 data_latch_gate (.A(clk), .B(data_hold), .Y(data_open));
 
   // Latch precharge enable
   // A wake reaches pre_n at the next cycle and never cuts a pulse. Reset
@@ -186,7 +197,7 @@ module sram_sequencer (
   end
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latches
-    sky130_fd_sc_hd__dlxtp_1 data_latch (.D(din_delayed[bit_index]), .GATE(latch_open), .Q(din_q[bit_index]));
+    sky130_fd_sc_hd__dlxtp_1 data_latch (.D(din_delayed[bit_index]), .GATE(data_open), .Q(din_q[bit_index]));
   end
 
   // Gate access strobes
@@ -199,10 +210,10 @@ module sram_sequencer (
   sky130_fd_sc_hd__o21a_1 sense_gate_cell (.A1(clk_d),   .A2(clk_d2), .B1(sense_active),     .X(sense_gate));
 
   // Drive macro control lines
-  sky130_fd_sc_hd__buf_12 wl_driver    (.A(wl_gate),    .X(wl_en));
-  sky130_fd_sc_hd__buf_12 write_driver (.A(write_gate), .X(wen));
+  sky130_fd_sc_hd__buf_8 wl_driver    (.A(wl_gate),    .X(wl_en));
+  sky130_fd_sc_hd__buf_8 write_driver (.A(write_gate), .X(wen));
   sky130_fd_sc_hd__buf_4  read_driver  (.A(read_gate),  .X(rd_go));
-  sky130_fd_sc_hd__buf_16 pre_driver   (.A(pre_gate),   .X(pre_n));
-  sky130_fd_sc_hd__buf_16 sense_driver (.A(sense_gate), .X(sa_pre_n));
+  sky130_fd_sc_hd__buf_12 pre_driver   (.A(pre_gate),   .X(pre_n));
+  sky130_fd_sc_hd__buf_12 sense_driver (.A(sense_gate), .X(sa_pre_n));
 
 endmodule

@@ -100,6 +100,8 @@ module seq_tb;
   logic [3:0] m_pd_a = 4'b0001;
   logic [3:0] m_pd_b = 4'b0001;
   logic [15:0] m_din_q = 16'd0;
+  logic [1:0] m_reset_pipe = 2'b00;
+  logic m_din_q_held = 1'b0;
   logic [15:0] memory [0:15];
   logic [15:0] expected_dout = 16'hxxxx;
   logic dout_known = 1'b0;
@@ -128,10 +130,15 @@ module seq_tb;
         reads++;
       end
     end
-    m_din_q = din;
+    // The data latches close on din at a write edge, and at every edge while
+    // the synchronized reset is low
+    m_din_q_held = we || !m_reset_pipe[1];
+    if (m_din_q_held) m_din_q = din;
+    m_reset_pipe = rst_n ? {m_reset_pipe[0], 1'b1} : 2'b00;
   end
 
   always @(negedge rst_n) begin
+    m_reset_pipe = 2'b00;
     m_active = 1'b0;
     m_write = 1'b0;
     m_read = 1'b0;
@@ -429,10 +436,16 @@ module seq_tb;
     checks++;
     if (pd_a !== m_pd_a || pd_b !== m_pd_b)
       fail($sformatf("pd lines %b %b, expected %b %b", pd_a, pd_b, m_pd_a, m_pd_b));
-    checks++;
-    // The data latches follow din while the clock is low
-    if (din_q !== m_din_q && !(clk === 1'b0 && din_q === din))
-      fail($sformatf("din_q %h, expected %h", din_q, m_din_q));
+    // The data latches follow din while the clock is low ahead of a write or
+    // in reset, and hold it through the high phase that follows. Ahead of a
+    // read din_q is left unused.
+    if (clk === 1'b0 && (we === 1'b1 || !m_reset_pipe[1])) begin
+      checks++;
+      if (din_q !== din) fail($sformatf("din_q %h ahead of a write, expected %h", din_q, din));
+    end else if (clk === 1'b1 && m_din_q_held) begin
+      checks++;
+      if (din_q !== m_din_q) fail($sformatf("din_q %h, expected %h", din_q, m_din_q));
+    end
     if (ready === 1'b1) expect_bit(sleep_q, 1'b0, "sleep_q while ready");
     expect_bit(vdda_sense, !sleep_q && !ready, "vdda_sense");
   endtask

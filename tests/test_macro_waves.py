@@ -323,3 +323,26 @@ def test_latch_window_without_gate_wave_fails():
     del waves["v(xdut.xseq.latch_open)"]
     with pytest.raises(macro_waves.MeasureError, match="no wave"):
         macro_waves.latch_window(waves, VDD)
+
+
+def test_data_window_skips_phases_without_a_write():
+    waves = gate_waves([(2.0e-9, 1.5e-9), None])
+    waves["v(xdut.xseq.data_open)"] = waves.pop("v(xdut.xseq.latch_open)")
+    width = macro_waves.latch_window(waves, VDD, "xdut.xseq.data_open", every_phase=False)
+    assert width == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("pulses", [[(2.0e-9, 1.2e-9), None, (2.5e-9, 0.8e-9)],
+                                    [(2.5e-9, 0.8e-9), None, (2.0e-9, 1.2e-9)]])
+def test_data_window_takes_the_shortest_write(pulses):
+    waves = gate_waves(pulses, cycles=4)
+    waves["v(xdut.xseq.data_open)"] = waves.pop("v(xdut.xseq.latch_open)")
+    width = macro_waves.latch_window(waves, VDD, "xdut.xseq.data_open", every_phase=False)
+    assert width == pytest.approx(0.8e-9, abs=0.02e-9)
+
+
+def test_data_window_that_never_opens_fails():
+    waves = gate_waves([None, None])
+    waves["v(xdut.xseq.data_open)"] = waves.pop("v(xdut.xseq.latch_open)")
+    with pytest.raises(macro_waves.MeasureError, match="can open"):
+        macro_waves.latch_window(waves, VDD, "xdut.xseq.data_open", every_phase=False)

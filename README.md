@@ -16,7 +16,8 @@ within 200 ns.
 Every analog block is a hand-written transistor netlist. The sequencer is
 SystemVerilog on sky130_fd_sc_hd, placed and routed by the kit's OpenROAD flow,
 and every macro bench simulates its routed netlist with the extracted
-capacitance of its wires. The core is drawn: one column of sixteen bitcells
+capacitance of its wires and its kit cells as Magic extracts them from the
+kit's layouts, junctions and cell wiring included. The core is drawn: one column of sixteen bitcells
 with its precharge, write driver and sense amplifier, which the macro repeats
 sixteen times, and every macro bench simulates that column as Magic extracts
 it. The row decoder, the sense-enable chain and the header are not drawn and
@@ -57,7 +58,9 @@ transistor rows, and a row with samples is judged on each of its fixed-seed
 mismatch samples at each of those corners. The limits are the
 specification's, and rows marked "own" are the project's. "Extracted column"
 means that the run simulated the drawn column as Magic extracts it, sixteen
-times, with the routed sequencer and the undrawn blocks on their netlists.
+times, with the routed sequencer's kit cells as Magic extracts them from the
+kit's layouts and the flow's wire capacitance, the benches' kit drivers and
+loads extracted the same way, and the undrawn blocks on their netlists.
 The sign-off tool reports such a row as "met on the schematic", because the
 undrawn blocks are simulated from their netlists. The block rows run on the
 blocks' schematics, and "model" marks a figure of the real-number model. The
@@ -244,7 +247,10 @@ sequencer bench on the routed netlist):
 `make all` takes the sequencer through the kit's OpenROAD flow
 (`flow/seq_flow.py build`, slow and fast corners, into `build/flow/orfs/`) and
 writes its routed netlist with the wire capacitance of each net as SPICE
-(`build/flow/sram_sequencer.spice`), regenerates the column and macro netlists
+(`build/flow/sram_sequencer.spice`). That netlist carries the kit cells it
+uses as Magic extracts them from the kit's layouts (`flow/kit_cells.py`,
+`build/flow/kit_cells.spice`), because the kit's own netlists of its cells
+hold no junction areas and none of the cells' wiring. It then regenerates the column and macro netlists
 and the macro benches from their scripts (`macro/gen_netlists.py`,
 `benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
 installs what it needs, builds everything, runs the tests and then
@@ -313,7 +319,7 @@ timed alone.
 | macro/ | column and macro netlists, written by `gen_netlists.py`, with estimated wire loads for what is not drawn |
 | layout/ | klayout.db scripts of the bitcell, precharge, write driver, sense amplifier and the column |
 | rtl/ | sequencer source, and the quick synthesis script that the tests use for patched copies |
-| flow/ | the OpenROAD flow's configuration, constraints and hooks, the flow script with its timing bench, and the routed netlist's SPICE writer |
+| flow/ | the OpenROAD flow's configuration, constraints and hooks, the flow script with its timing bench, the routed netlist's SPICE writer and the kit-cell extraction |
 | model/ | the real-number SystemVerilog model and the model bench's scripts |
 | seq/ | seq_sim, the sequencer's self-checking Icarus testbench and its runner |
 | benches/ | ngspice testbenches; the macro benches are written by `gen_benches.py` |

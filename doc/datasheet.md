@@ -117,8 +117,10 @@ The figures below are from the `signoff run` of CI on 48be9c7, at the five
 corners of the specification: tt (1.8 V, 27 C), ss (1.62 V, 0 C, high
 resistors and capacitors), ff (1.98 V, 85 C, low), sf (1.62 V, 0 C) and fs
 (1.62 V, 85 C). "Extracted column" means the transistor macro with its drawn
-column as Magic extracts it and the routed sequencer with its wire
-capacitance, the undrawn blocks on their netlists. "Schematic" means a
+column as Magic extracts it, the routed sequencer's kit cells as Magic
+extracts them from the kit's layouts with the flow's wire capacitance, the
+benches' kit drivers and loads extracted the same way, and the undrawn blocks
+on their netlists. "Schematic" means a
 block's own netlist, "model" the real-number model, and "routed" the
 sequencer as the flow routed it. Rows marked "own" are the project's own,
 the rest are the specification's. The access figures hold for one kit flop's

@@ -796,3 +796,73 @@ gave model_split_agreement of
 model_agreement within 0.8 % (the model bench on a35dacf, routed sequencer
 and extracted column). The other whole-macro benches keep the default
 tolerance. Their figures are not read to tens of picoseconds.
+
+## No latch window at sf once the kit cells carry their junctions
+
+The routed sequencer was simulated with the kit's netlists of its cells,
+which carry no junction areas and none of the cells' wiring, and so were the
+kit cells that drive and load the macro in the benches. Extracted by Magic
+from the kit's layouts (flow/kit_cells.py for the sequencer, the layout key
+for the bench cells), the delay chains run slower. At sf, 1.62 V and 0 C,
+macro_rw then gave 252 bit errors (signoff sim, on a9099b6). In a
+sequencer-only deck at sf, clk_d2 fell 4.09 ns after the clk pin, and
+latch_open, which is high only while the pin and clk_d2 are both low, was a
+0.27 ns runt to 0.95 V within the 5 ns low phase. The precharge latch then
+kept precharge_enable low, and the data latches took no data.
+
+Cause: clk_d fell only after the early chain (a dlygate4sd3_1, a
+clkdlybuf4s25_1 and a clkbuf_1, 1.56 ns at sf) and clk_d2 after three more
+delay gates (2.33 ns), so the latches waited for both chains after the
+clock's fall. The nor2_2's rise into seventeen latch gates took another
+0.76 ns.
+
+Fix: clk_d is the and2 of clk_buf and the early chain, so it rises as before
+and falls with clk_buf, and the access ends at the falling clock edge as the
+architecture's step 5 states. clk_d2 is one dlygate4sd3_1 after the early
+chain, whose own fall already lags clk_buf, so the same three delay gates
+stand between the clock's fall and clk_d2's, and two cells are gone. The
+precharge latch has a nor2_1 of its own. In the sequencer-only deck at sf
+clk_d2 then falls 2.83 ns after the pin with the and2 alone, and latch_open
+is 1.50 ns wide on macro_rw at sf (signoff sim, before the chains were
+merged). macro_rw prints the width of latch_open (latch_window) and of the
+data latches' gate (data_window), held to 1 ns at every corner.
+
+## Active power over 400 uW once the kit cells carry their junctions
+
+With the sequencer's kit cells extracted from their layouts, macro_power_words
+at tt gave 436.9 uW against the 400 uW row (signoff sim, on a9099b6). A copy
+of the deck with an ammeter on each sequencer cell's supply and on each block
+(the design with the and2 above, 432.2 uW in all) put 235.5 uW in the
+sequencer, 161.2 uW in the columns, 24.9 uW in the se chain and 10.6 uW in
+the decoder. In the sequencer the sixteen data latches took 37.4 uW, the
+predecode flops 26.1, pre_n's buf_16 23.4, the clkbuf_16 19.2, wl_en's buf_12
+17.6, sa_pre_n's buf_16 16.4, the input delay cells 14.7 and the delay chains
+20.3 uW. A flop clocked with no change of data took 2.1 uW.
+
+Fix, in the sequencer alone:
+- The data latches open only ahead of a write, and in reset so that din_q is
+  known when reset ends. Their gate is a nor2_4 of the clk pin and an a21o of
+  clk_d2, reset_n and the inverted we pin, so they still close one gate
+  after the pin's edge. A read leaves din_q unused. The we pin is taken
+  before its delay cell, because we may arrive as late as the 2.5 ns setup
+  time: through we_in, macro_rw at sf gave a data window of 0.48 ns.
+- The clock buffer is a clkbuf_4, the predecode flops are dfrtp_2 and
+  dfstp_2, pre_n and sa_pre_n have buf_12 drivers and wl_en and wen buf_8.
+  Smaller still (dfrtp_1 flops, buf_8 and buf_6 drivers) saved 4.1 uW more
+  on macro_power but left wl_margin at 0.25 ns at ss, under the 0.35 ns that
+  the architecture asks there, so it was not kept.
+- The merged delay chains above take two cells fewer.
+
+With the data latches on we_in, macro_power_words at tt gave 392.8 uW and
+macro_power 381.0 uW (signoff sim), and with the we pin, a nor2_4 and the
+reset term 395.3 uW on macro_power_words, too little margin.
+
+Fix, in the row decoder: wl_en and se each reach all sixteen rows. wl_en's
+two devices in each NAND3 are halved (0.84 um PMOS, 1 um NMOS at the top of
+the stack), and the series cut PMOS on se is 3 um instead of 6 um. The
+wordline then rises more slowly, se cuts it on a smaller split, and the
+falling bitline drops less. On macro_read (signoff sim, with the sequencer
+above and the data latches on we_in) the split at se went from 661 to
+332 mV at ss and from 1043 to 713 mV at ff, read_swing from 74.4 to 56.7 %
+at ss and from 91.8 to 74.6 % at ff, and the access from 3.79 to 3.77 ns at
+ss. macro_power_words fell by 8.8 uW, to 386.6 uW.
