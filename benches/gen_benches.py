@@ -490,6 +490,9 @@ def macro_power_words(netlist_path):
 
 
 # Slave-latch storage node of each kit flop; Q follows it
+# The kit latch's storage node, which Q follows
+LATCH_NODE = "a_560_47#"
+
 FLOP_NODES = {
     "sky130_fd_sc_hd__dfrtp_1": "a_1108_47#",
     "sky130_fd_sc_hd__dfrtp_2": "a_1108_47#",
@@ -545,7 +548,29 @@ def sequencer_ic(netlist_path, state):
     for net, level in state.items():
         instance, cell = drivers[net]
         lines.append(f".ic v(xdut.xseq.{instance}.{FLOP_NODES[cell]})={level_text(level)}")
+
+    # The data latches stay closed until a write, so the operating point can
+    # leave them between the rails; reset left them holding din, which is low
+    latches = data_latches(netlist_path)
+    if len(latches) != BITS:
+        raise SystemExit(f"gen_benches: {netlist_path} has {len(latches)} data latches, not {BITS}")
+    for instance in latches:
+        lines.append(f".ic v(xdut.xseq.{instance}.{LATCH_NODE})=0")
     return lines
+
+
+def data_latches(netlist_path):
+    """Instance names of the kit latches that drive din_q."""
+    text = Path(netlist_path).read_text()
+    block = re.search(r"^\.subckt\s+sram_sequencer\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise SystemExit(f"gen_benches: {netlist_path} holds no .subckt sram_sequencer")
+    found = []
+    for line in block.group(0).splitlines():
+        words = line.split()
+        if words and words[-1] == "sky130_fd_sc_hd__dlxtp_1" and re.fullmatch(r"din_q\d+", words[-2]):
+            found.append(words[0])
+    return found
 
 
 def retention_stimulus(pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RETENTION_SLEEP_NS,

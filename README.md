@@ -157,7 +157,9 @@ CI. `make crossings` runs each block's shortest bench and the macro's read,
 function and both retention benches there, and `doc/crossings.md` holds the
 figures of its run on 1bfd9bd. Every block and the whole macro work and meet
 their rows at every crossing. The slowest read of the range is at ss and 85 C,
-3.11 ns on the extracted column.
+3.11 ns on the extracted column. That run took the kit cells from the kit's
+netlists, without their junctions and wiring, and was not repeated with the
+extracted cells or the present sequencer and decoder.
 
 ## Waveforms
 

@@ -24,7 +24,11 @@ carries, so no crossing was added to the sign-off configuration. All the runs
 below were made with `make crossings` on commit 1bfd9bd (the routed
 sequencer, the retention benches with their write and cell checks, the KLU
 solver); macro_retention_complement, which that commit's target did not yet
-run, was run by hand with the command that the target now holds.
+run, was run by hand with the command that the target now holds. That
+commit simulated the sequencer's kit cells and the benches' kit drivers and
+loads from the kit's netlists, which carry no junction areas, and held an
+earlier sequencer and row decoder. The crossings were not run again once
+those cells were extracted from the kit's layouts.
 
 ## Column (extracted)
 

@@ -238,7 +238,9 @@ The array supply through the wake by sleep (macro_retention) and by reset
   (ss at 85 C, ff at 0 C and 1.98 V, ff at 1.62 V and 85 C, the passives
   against the transistors), which `make crossings` ran outside CI on 1bfd9bd
   with nominal devices (the project's crossings table): every row held there,
-  and the slowest read, 3.11 ns, is at ss and 85 C.
+  and the slowest read, 3.11 ns, is at ss and 85 C. That run took the kit
+  cells from the kit's netlists, without their junctions, and was not
+  repeated with the extracted cells or the present sequencer and decoder.
 - Power-downs longer than 10 us. Each starts from the settled sleep state, so
   a longer one sees the same array supply, but only 10 us are simulated.
 - Mismatch in the whole-macro read and write benches. Mismatch is drawn in

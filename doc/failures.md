@@ -855,14 +855,34 @@ Fix, in the sequencer alone:
 
 With the data latches on we_in, macro_power_words at tt gave 392.8 uW and
 macro_power 381.0 uW (signoff sim), and with the we pin, a nor2_4 and the
-reset term 395.3 uW on macro_power_words, too little margin.
+reset term 395.3 uW on macro_power_words, which meets the row by 4.7 uW only.
 
-Fix, in the row decoder: wl_en and se each reach all sixteen rows. wl_en's
-two devices in each NAND3 are halved (0.84 um PMOS, 1 um NMOS at the top of
-the stack), and the series cut PMOS on se is 3 um instead of 6 um. The
-wordline then rises more slowly, se cuts it on a smaller split, and the
-falling bitline drops less. On macro_read (signoff sim, with the sequencer
-above and the data latches on we_in) the split at se went from 661 to
-332 mV at ss and from 1043 to 713 mV at ff, read_swing from 74.4 to 56.7 %
-at ss and from 91.8 to 74.6 % at ff, and the access from 3.79 to 3.77 ns at
-ss. macro_power_words fell by 8.8 uW, to 386.6 uW.
+Fix, in the row decoder: wl_en and se each reach all sixteen rows, so
+wl_en's two devices in each NAND3 are halved (0.84 um PMOS, 1 um NMOS at the
+top of the stack) and the series cut PMOS on se is 3 um instead of 6 um. The
+wordline then rises more slowly, se cuts it on a smaller split and the
+falling bitline drops less. On macro_read (signoff sim) the split at se went
+from 661 to 332 mV at ss and from 1043 to 713 mV at ff, and read_swing from
+74.4 to 56.7 % at ss and from 91.8 to 74.6 % at ff. macro_power_words fell
+by 8.8 uW, to 386.6 uW (signoff sim). In the CI run on 6c46a3c read_swing was
+50.3 to 74.6 % and the split at se 247 to 713 mV.
+
+## First read after wake at sf
+
+In the CI run on 6c46a3c, macro_retention sample 1 and
+macro_retention_complement samples 1 and 2 at sf stopped because dout0 made
+no edge on the first read after wake. In the complement's sample 1 only one
+of the sixteen bits changed at that read. Run again with the data latches'
+start state set (below), the complement's sample 2 and macro_retention's
+sample 2 passed and the complement's sample 1 failed the same way (signoff
+sim). With the row decoder at its earlier sizes the complement's sample 1
+passed and sample 2 failed: its first read after the wake by reset gave
+5c4a where word 0 holds 5a3c, and the next read of the same word gave 5a3c.
+So the decoder change alone does not cause it. The cause was not found, and
+the retention rows at sf stay failing until it is.
+
+In the same CI run macro_retention at tt sample 2 and ff sample 1 stopped on
+a data latch output that started between the rails (din_q14 at 1.618 V).
+The data latches are closed in the sleeping state that those benches start
+from, so the operating point can leave them undecided. The macro benches now
+set each data latch to hold a low din, as reset leaves it.
