@@ -8,7 +8,9 @@ read stack, has let the split clear its offset, and the same sense enable
 cuts the selected wordline. se fires on a split of 0.72 to 1.11 V, far more
 than the offset needs, and the low bitline falls 0.5 to 0.7 V further while
 the wordline is cut and the amplifier fires, so it drops by 80 to 94 % of vdd
-and the read is not yet partial-swing (read_swing, in the pending list). In
+and the read is not yet partial-swing (read_swing, in the pending list). These
+figures are from the CI run on 48be9c7, before the row decoder's cut device
+was halved; the pending list gives the present ones. In
 sleep the array is fed at a reduced level through a diode-connected PMOS
 clamp beside the sleep switch, and the first read after wake is correct
 within 200 ns.

@@ -12,7 +12,8 @@ An isolated-input latch sense amplifier fires when a sense-enable chain, whose
 slow stages pull down through copies of the cell's read stack, has let the
 split clear its offset, and the same sense enable cuts the selected wordline.
 se fires on a split of 0.72 to 1.11 V, and the falling bitline drops by 80
-to 94 % of vdd in a read, so the read is not yet partial-swing. The analog
+to 94 % of vdd in a read, so the read is not yet partial-swing (the CI run on
+48be9c7, before the row decoder's cut device was halved). The analog
 blocks are hand-written transistor netlists, the sequencer is SystemVerilog on
 sky130_fd_sc_hd taken through the kit's OpenROAD flow, and one column of
 sixteen cells with its precharge, write driver and sense amplifier is drawn.
