@@ -489,10 +489,10 @@ def macro_power_words(netlist_path):
                       stimulus, start)
 
 
-# Slave-latch storage node of each kit flop; Q follows it
 # The kit latch's storage node, which Q follows
 LATCH_NODE = "a_560_47#"
 
+# Slave-latch storage node of each kit flop; Q follows it
 FLOP_NODES = {
     "sky130_fd_sc_hd__dfrtp_1": "a_1108_47#",
     "sky130_fd_sc_hd__dfrtp_2": "a_1108_47#",
@@ -513,6 +513,15 @@ READY_STATE = {"asleep": 0, "ready": 1} | IDLE_FLOPS
 ASLEEP_STATE = {"asleep": 1, "ready": 0} | IDLE_FLOPS
 
 
+def sequencer_lines(netlist_path):
+    """Lines of the sram_sequencer subcircuit, without the kit cells the file also carries."""
+    text = Path(netlist_path).read_text()
+    block = re.search(r"^\.subckt\s+sram_sequencer\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise SystemExit(f"gen_benches: {netlist_path} holds no .subckt sram_sequencer")
+    return block.group(0).splitlines()
+
+
 def flop_instances(netlist_path, names=()):
     """Instance name and cell of the kit flop that drives each net.
     A flop whose output net is not among names is also found through the
@@ -520,11 +529,7 @@ def flop_instances(netlist_path, names=()):
     """
     drivers = {}
     buffers = {}
-    text = Path(netlist_path).read_text()
-    block = re.search(r"^\.subckt\s+sram_sequencer\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not block:
-        raise SystemExit(f"gen_benches: {netlist_path} holds no .subckt sram_sequencer")
-    for line in block.group(0).splitlines():
+    for line in sequencer_lines(netlist_path):
         words = line.split()
         if words and words[-1] in FLOP_NODES:
             drivers[words[-2]] = (words[0], words[-1])
@@ -561,12 +566,8 @@ def sequencer_ic(netlist_path, state):
 
 def data_latches(netlist_path):
     """Instance names of the kit latches that drive din_q."""
-    text = Path(netlist_path).read_text()
-    block = re.search(r"^\.subckt\s+sram_sequencer\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not block:
-        raise SystemExit(f"gen_benches: {netlist_path} holds no .subckt sram_sequencer")
     found = []
-    for line in block.group(0).splitlines():
+    for line in sequencer_lines(netlist_path):
         words = line.split()
         if words and words[-1] == "sky130_fd_sc_hd__dlxtp_1" and re.fullmatch(r"din_q\d+", words[-2]):
             found.append(words[0])
