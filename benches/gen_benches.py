@@ -48,7 +48,8 @@ SLOW_REQUESTS = 2
 # truncation-error tolerance (7) the 100 ps step leaves the clock-to-wordline
 # and clock-to-se times of the row path about 0.1 ns late. At 1 they come
 # within 10 ps of a 10 ps step for about 1.6 times the CPU, so the benches
-# that time the read use it.
+# that time the read, and the retention benches whose first read after wake
+# races the wordline against se, use it.
 READ_TOLERANCE = [
     "* truncation-error tolerance for picosecond timing of the read",
     ".option trtol=1",
@@ -645,6 +646,10 @@ def macro_retention(netlist_path, pattern, period_ns=FAST_PERIOD_NS, sleep_ns=RE
     for bit in range(BITS):
         lines.append(f".ic v(xdut.xcol{bit}.xsa_hold)={level_text(1 - bit_of(first_word, bit))}")
 
+    # The 1 us maximum step leaves the step through the accesses to the
+    # truncation error alone, which at the default tolerance took 0.2 ns
+    # steps through a wordline that se cuts 0.4 ns after it starts to rise.
+    lines += ["", *READ_TOLERANCE]
     lines += [
         "",
         ".control",

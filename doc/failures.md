@@ -878,8 +878,22 @@ sample 2 passed and the complement's sample 1 failed the same way (signoff
 sim). With the row decoder at its earlier sizes the complement's sample 1
 passed and sample 2 failed: its first read after the wake by reset gave
 5c4a where word 0 holds 5a3c, and the next read of the same word gave 5a3c.
-So the decoder change alone does not cause it. The cause was not found, and
-the retention rows at sf stay failing until it is.
+
+Cause: the simulator's step, not the circuit. The retention benches let the
+sleep take 1 us steps, so through the accesses only the truncation error
+sets the step, and at the default tolerance (trtol 7) it took 0.17 to
+0.26 ns steps through the first read. The complement's sample 1, run again
+by hand from its sign-off folder with more nodes saved, showed the race that
+those steps decide: wl_en rose at 10047.64 ns, se crossed half supply
+0.38 ns later and cut the wordline at 0.65 V, and both bitlines then sat at
+1.15 V, so the amplifiers decided on their offsets and three of the sixteen
+dout bits changed. The same deck without the kit's compatibility mode
+(ngbehavior hsa) read the word correctly, with the wordline cut at 1.15 V.
+
+Fix: the retention benches and macro_wake_slow set trtol=1, as macro_read
+does. Run by hand from the sign-off folders at sf, the complement's sample 1
+and macro_retention's sample 1 then read the word correctly (1,544 and 1,299
+time points against 597 before; 8.6 and 8.0 min of CPU).
 
 In the same CI run macro_retention at tt sample 2 and ff sample 1 stopped on
 a data latch output that started between the rails (din_q14 at 1.618 V).
