@@ -535,3 +535,9 @@ merged.
      - Figures taken from the CI run with extracted kit cells, which each
        table names.
      - None; documents only.
+   * - A7
+     - medium
+     - The retention benches took 0.2 ns steps through the first read after
+       wake, and at sf one mismatch sample misread.
+     - The retention benches run at a truncation-error tolerance of 1.
+     - retention, wake_read and their reset rows at sf.

@@ -5,12 +5,10 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for SKY130 at
 data out within 5 ns. An isolated-input latch sense amplifier fires when a
 sense-enable chain, whose slow stages pull down through copies of the cell's
 read stack, has let the split clear its offset, and the same sense enable
-cuts the selected wordline. se fires on a split of 0.72 to 1.11 V, far more
-than the offset needs, and the low bitline falls 0.5 to 0.7 V further while
-the wordline is cut and the amplifier fires, so it drops by 80 to 94 % of vdd
-and the read is not yet partial-swing (read_swing, in the pending list). These
-figures are from the CI run on 48be9c7, before the row decoder's cut device
-was halved; the pending list gives the present ones. In
+cuts the selected wordline. se fires on a split of 0.25 to 0.71 V, and the
+low bitline falls 0.5 to 0.8 V further while the wordline is cut and the
+amplifier fires, so it drops by 51 to 75 % of vdd and the read is not yet
+partial-swing (read_swing, in the pending list; the CI run on 9db818f). In
 sleep the array is fed at a reduced level through a diode-connected PMOS
 clamp beside the sleep switch, and the first read after wake is correct
 within 200 ns.
@@ -54,7 +52,9 @@ electrical table and the plots.
 ## Results
 
 The sign-off figures are from the `signoff run` of CI on this release
-(`.ci/run` on a clean clone of 48be9c7, which ended SIGNOFF OPEN for sram16x16, with read_swing open in the pending list, and SIGNOFF PASS for the column). Each row is
+(`.ci/run` on a clean clone of 9db818f, which ended SIGNOFF OPEN for
+sram16x16, with read_swing open in the pending list, and SIGNOFF PASS for the
+column). Each row is
 judged at the corners that the specification's limits name, all five for the
 transistor rows, and a row with samples is judged on each of its fixed-seed
 mismatch samples at each of those corners. The limits are the
@@ -73,46 +73,48 @@ each dout.
 |---|---|---|---|---|---|
 | function_tt, bit errors of the whole macro's pattern | at most 0 | 0 at tt |  | extracted column | met |
 | function, the same at every corner | at most 0 | 0 at tt | 0 to 0 (5 values) | extracted column | met |
-| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.0447 ns at ss | 1.6188 to 3.0447 (5 values) | extracted column | met |
-| bitline_split at sense enable | at least 100 mV | 719.52 mV at sf | 719.52 to 1114.7 (5 values) | extracted column | met |
-| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.905635 mV at ff, sigma of 30 samples | 5.6919 to 5.9056 (5 values) | schematic | met |
+| read_access, clock pin to dout, one kit flop's D input on each dout | at most 5 ns | 3.7665 ns at ss | 1.9745 to 3.7665 (5 values) | extracted column | met |
+| bitline_split at sense enable | at least 100 mV | 248.33 mV at sf | 248.33 to 712.63 (5 values) | extracted column | met |
+| sa_offset_sigma, 30 samples at each corner | at most 8 mV | 5.91584 mV at ff, sigma of 30 samples | 5.70766 to 5.91584 (5 values) | schematic | met |
 | read_snm at 1.62 V, worst of 30 samples at each corner | at least 100 mV | 258.92 mV at sf vdd=1.62 sample 20 | 258.92 to 419.53 (150 values) | schematic | met |
 | retention, bits lost, pattern woken by sleep, 2 samples at each corner | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
-| wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.327 ns at ss sample 1 | 21.683 to 33.327 (10 values) | extracted column | met |
-| retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944376 uA at ff |  | extracted column | met |
-| active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 356.249 uW at tt |  | extracted column | met |
-| model_agreement, model against transistors on read access | at most 15 % | 0.785 % at sf | 0.248 to 0.785 (5 values) | model and extracted column | met |
+| wake_read, wake edge to the first correct read, 10 ns clock, 2 samples | at most 200 ns | 33.83 ns at ss sample 2 | 21.98 to 33.83 (10 values) | extracted column | met |
+| retention_current, array supply at ff (stretch) | at most 2 uA | 0.00944377 uA at ff |  | extracted column | met |
+| active_power at tt, 50 MHz, reads of the word written | at most 400 uW | 372.615 uW at tt |  | extracted column | met |
+| model_agreement, model against transistors on read access | at most 15 % | 2.095 % at sf | 0.528 to 2.095 (5 values) | model and extracted column | met |
 | logic_bench, seq_sim failures | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_reset, outputs unknown after reset | at most 0 | 0 (Icarus, tt delays) |  | routed sequencer and model | met |
 | logic_setup_slack, slow and fast, 5 % derate | at least 0 ns | 0 ns, slow and fast corners |  | routed sequencer | met |
-| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.0925 ns, slow and fast corners |  | routed sequencer | met |
+| logic_hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.0977 ns, slow and fast corners |  | routed sequencer | met |
 | logic_routed, routing violations | at most 0 | 0, slow and fast corners |  | routed sequencer | met |
 | write_margin (own), worst of 30 samples at each corner | at least 100 mV | 306.95 mV at fs sample 1 | 306.95 to 858.62 (150 values) | schematic | met |
 | hold_margin at the retention level (own), worst of 30 samples | at least 100 mV | 234.38 mV at sf sample 18 | 234.38 to 576.91 (150 values) | schematic | met |
 | retention_complement (own), complement woken by reset, 2 samples | at most 0 | 0 at tt sample 1 | 0 to 0 (10 values) | extracted column | met |
-| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 38.388 ns at ss sample 1 | 36.705 to 38.388 (10 values) | extracted column | met |
-| wake_recovery (own), wake edge to vdda_ok, 2 samples | at most 100 ns | 16.322 ns at ss sample 2 | 2.075 to 16.322 (10 values) | extracted column | met |
+| wake_read_reset (own), rst_n release to the first correct read, 2 samples | at most 200 ns | 38.836 ns at ss sample 2 | 36.994 to 38.836 (10 values) | extracted column | met |
+| wake_recovery (own), wake edge to vdda_ok, 2 samples | at most 100 ns | 16.303 ns at ss sample 2 | 2.335 to 16.303 (10 values) | extracted column | met |
 | wake_edges (own), edges after vdda_ok to the first served read, 10 ns clock | at most 2 | 2 at tt sample 1 | 2 to 2 (10 values) | extracted column | met |
-| wake_recovery_reset (own), rst_n falling in sleep to vdda_ok | at most 100 ns | 16.559 ns at ss sample 2 | 2.053 to 16.559 (10 values) | extracted column | met |
+| wake_recovery_reset (own), rst_n falling in sleep to vdda_ok | at most 100 ns | 16.202 ns at ss sample 2 | 2.243 to 16.202 (10 values) | extracted column | met |
 | wake_slow (own), errors of a wake at a 1 us clock | at most 0 | 0 at ss |  | extracted column | met |
 | wake_slow_edges (own), edges after the wake edge to the first served read, 1 us clock | at most 2 | 2 at ss |  | extracted column | met |
-| wake_slow_recovery (own), wake edge to vdda_ok, 1 us clock | at most 100 ns | 11.213 ns at ss |  | extracted column | met |
-| wake_trip_snm (own), read noise margin at the detector's trip level, 30 samples | at least 100 mV | 182.25 mV at sf sample 11 | 182.25 to 370.9 (150 values) | schematic | met |
-| wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.462 mV at ss sample 30 | 57.462 to 248.32 (150 values) | schematic | met |
-| wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.156375 nA at ff |  | schematic | met |
-| active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 364.95 uW at tt |  | extracted column | met |
-| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 94.04 % at ff | 79.94 to 94.04 (5 values) | extracted column | missed, pending |
-| model_split (own), the model's split at se | at least 100 mV | 754.11 mV at sf | 754.11 to 1151.1 (5 values) | model | met |
-| model_split_agreement (own), model against transistors on the split | at most 15 % | 5.079 % at tt | 3.266 to 5.079 (5 values) | model and extracted column | met |
-| wl_margin (own), access step 2 | at least 0 ns | 0.3931 ns at ff | 0.3931 to 0.7083 (5 values) | extracted column | met |
-| pre_margin (own), access step 5 | at least 0 ns | 0.285 ns at ss | 0.285 to 0.798 (5 values) | extracted column | met |
+| wake_slow_recovery (own), wake edge to vdda_ok, 1 us clock | at most 100 ns | 13.105 ns at ss |  | extracted column | met |
+| wake_trip_snm (own), read noise margin at the detector's trip level, 30 samples | at least 100 mV | 182.25 mV at sf sample 11 | 182.25 to 370.91 (150 values) | schematic | met |
+| wake_trip_gap (own), trip level below vdd, 30 samples | at least 20 mV | 57.457 mV at ss sample 30 | 57.457 to 248.318 (150 values) | schematic | met |
+| wake_detector_sleep (own), detector current in sleep | at most 1 nA | 0.15639 nA at ff |  | schematic | met |
+| active_power_words at tt (own), 50 MHz, reads of other words | at most 400 uW | 386.55 uW at tt |  | extracted column | met |
+| read_swing (own), falling bitline's swing in percent of vdd | at most 50 % | 74.64 % at ff | 50.62 to 74.64 (5 values) | extracted column | missed, pending |
+| model_split (own), the model's split at se | at least 100 mV | 260.08 mV at sf | 260.08 to 742.9 (5 values) | model | met |
+| model_split_agreement (own), model against transistors on the split | at most 15 % | 6.121 % at ss | 2.629 to 6.121 (5 values) | model and extracted column | met |
+| wl_margin (own), access step 2 | at least 0 ns | 0.4686 ns at ff | 0.4686 to 0.8361 (5 values) | extracted column | met |
+| pre_margin (own), access step 5 | at least 0 ns | 0.6192 ns at ff | 0.6192 to 1.4783 (5 values) | extracted column | met |
+| latch_window (own), the precharge latch's gate open in each low phase of the clock pin | at least 1 ns | 2.1365 ns at sf | 2.1365 to 3.5734 (5 values) | extracted column | met |
+| data_window (own), the data latches' gate open in each low phase ahead of a write | at least 1 ns | 1.6636 ns at sf | 1.6636 to 2.2175 (5 values) | extracted column | met |
 
 The retention runs start each 10 us power-down from the settled sleep state of
-the same mismatch draw. The settled array supply is 1.18 to 1.19 V at tt,
-0.93 to 0.94 V at ss, 1.39 to 1.40 V at ff, 0.89 to 0.90 V at sf and 1.09 to
-1.10 V at fs, and it does not move during the power-down. iret_ua is the
+the same mismatch draw. The settled array supply is 1.187 to 1.194 V at tt,
+0.938 to 0.944 V at ss, 1.397 to 1.403 V at ff, 0.896 to 0.902 V at sf and
+1.095 to 1.103 V at fs, and it does not move during the power-down. iret_ua is the
 current that flows into vdd_array in sleep, the header's own current, and
-isleep_ua beside it is the whole macro's sleep current (5.99 uA at ff,
+isleep_ua beside it is the whole macro's sleep current (5.82 uA at ff,
 most of it the leakage of the periphery and the sequencer on vdd).
 
 The planted faults are each caught by the sign-off run: `access_wide` (the
@@ -157,23 +159,26 @@ The crossings of the specification's ranges (ss at 85 C, ff at 0 C and 1.98 V,
 ff at 85 C and 1.62 V, and the passives against the transistors) are outside
 CI. `make crossings` runs each block's shortest bench and the macro's read,
 function and both retention benches there, and `doc/crossings.md` holds the
-figures of its run on 1bfd9bd. Every block and the whole macro work and meet
-their rows at every crossing. The slowest read of the range is at ss and 85 C,
-3.11 ns on the extracted column. That run took the kit cells from the kit's
-netlists, without their junctions and wiring, and was not repeated with the
-extracted cells or the present sequencer and decoder.
+figures of its run on 1bfd9bd. Every block and the whole macro worked and met
+their rows at every crossing, and the slowest read of that run was at ss and
+85 C, 3.11 ns on the extracted column. That run took the kit cells from the
+kit's netlists, without their junctions and wiring, and was not repeated with
+the extracted cells or the present sequencer and decoder. With them the read
+at ss alone takes 3.77 ns (the CI run on 9db818f), so the crossings' figures
+understate the read.
 
 ## Waveforms
 
 ![read at ss](doc/read_ss.png)
 
 A read of word 0 after word 15 in macro_read at ss, the corner of the longest
-access, extracted column (the CI run on 48be9c7). se fires 1.97 ns after the
+access, extracted column (the CI run on 9db818f). se fires 2.70 ns after the
 clock pin and cuts the wordline, and dout follows 0.88 to 1.07 ns later. The
-low bitline is at 0.90 V when se fires and keeps falling for about 0.5 ns, to
-0.37 V, where it stays until the precharge, so the read is not partial-swing
-(see the failures list). The high bitline dips by 0.32 V as the amplifier
-fires and is back within 0.1 V of vdd about 2.5 ns later.
+low bitline is at 1.34 V when se fires and keeps falling for about 1.5 ns, to
+0.75 V, where it stays until the precharge, so the read is not partial-swing
+(see the failures list). The high bitline dips by 0.45 V as the amplifier
+fires and stays there until the precharge restores both bitlines, 5.3 ns
+after se.
 
 The datasheet (`doc/datasheet.md`) holds the other plots: access time against
 corner for the transistors and the model, the read butterfly at 1.62 V, the
@@ -258,17 +263,17 @@ hold no junction areas and none of the cells' wiring. It then regenerates the co
 and the macro benches from their scripts (`macro/gen_netlists.py`,
 `benches/gen_benches.py`) and draws the column into `build/layout/`. `.ci/run`
 installs what it needs, builds everything, runs the tests and then
-`signoff run` on every configuration. The CI run on 48be9c7 (a clean clone,
-empty HOME) took 95.9 min (5,755 s) of wall time on 8 cores, 84.4 min of it for
-the macro's rows and 8.0 min for its planted faults, against the specification's
+`signoff run` on every configuration. The CI run on 9db818f (a clean clone,
+empty HOME) took 94.6 min (5,673 s) of wall time on 8 cores, 82.0 min of it for
+the macro's rows and 8.1 min for its planted faults, against the specification's
 aim of 30 min (in the pending list). Six runs go at once, because each macro
-run holds about 3 GB. The whole run used 506 min of CPU (user and
-system time), so on 2 cores it could not take less than about 253 min; it was
+run holds about 3 GB. The whole run used 491 min of CPU (user and
+system time), so on 2 cores it could not take less than about 246 min; it was
 not run on 2 cores.
 
 ## Benches
 
-The CPU times are user plus system time of each run in the CI run on 48be9c7,
+The CPU times are user plus system time of each run in the CI run on 9db818f,
 sampled from the process table every 2 s while six runs went at once, so each
 is up to 2 s short and a run shorter than that may be missed. The macro's
 configuration selects the KLU solver, and the column's keeps the default one.
@@ -276,24 +281,24 @@ The budgets are the architecture's CPU time a run.
 
 | bench | circuit and stimulus | figures | CPU time in CI | budget |
 |---|---|---|---|---|
-| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock, each input valid only from its setup time before the edge to its hold time after it | errors, input_setup_ns, input_hold_ns | 22 min 11 s to 28 min 29 s a run, 5 runs | 8 min |
-| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock, truncation-error tolerance 1 for the read's timing | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 7 min 13 s to 10 min 12 s a run, 5 runs | 2 min |
-| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 3 min 51 s to 16 min 3 s a run, 11 runs | 3 min for both power-downs |
-| macro_retention_complement | the same with the complement stored, woken by reset | the same | 4 min 51 s to 16 min 45 s a run, 10 runs | (in the line above) |
-| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 7 min 35 s (ss) | |
-| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 9 min 5 s (tt) | 3 min |
-| macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 9 min 45 s (tt) | |
-| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors; the row path and the transistor run at truncation-error tolerance 1 | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 10 min 26 s to 12 min 1 s a run, 5 runs | 4 min |
-| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 2 min 20 s to 2 min 43 s a run, 5 runs | |
+| macro_rw | whole macro from the ready state, 16 distinct words each written over its complement and read straight back, then every cell's nodes checked, 10 ns clock, each input valid only from its setup time before the edge to its hold time after it | errors, input_setup_ns, input_hold_ns | 19 min 39 s to 25 min 6 s a run, 5 runs | 8 min |
+| macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock, truncation-error tolerance 1 for the read's timing | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 6 min 25 s to 10 min 54 s a run, 5 runs | 2 min |
+| macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked, truncation-error tolerance 1 for the read after wake | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 5 min 35 s to 10 min 11 s a run, 11 runs | 3 min for both power-downs |
+| macro_retention_complement | the same with the complement stored, woken by reset | the same | 5 min 43 s to 8 min 7 s a run, 10 runs | (in the line above) |
+| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 6 min 56 s (ss) | |
+| macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 7 min 56 s (tt) | 3 min |
+| macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 8 min 35 s (tt) | |
+| model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors; the row path and the transistor run at truncation-error tolerance 1 | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 7 min 57 s to 10 min 12 s a run, 5 runs | 4 min |
+| model_blocks | the model bench's block decks and the model in Icarus, without the reads' timing and the transistor run | split_mv, offset_mv | 2 min 12 s to 2 min 25 s a run, 5 runs | |
 | seq_sim | the routed sequencer with OpenSTA delays (tt library and the flow's wires) around the array model in Icarus, directed and seeded random accesses, sleep, wake and reset cases | failures, unknown_outputs, margins of the control edges | under the 2 s sampling step (Icarus) | 1 min |
 | seq_flow | OpenSTA on the routed sequencer at the slow and fast corners with a 5 % derate, and the flow's routing report; the flow itself runs in `make all` | setup_slack_ns, hold_slack_ns, input_setup_ns, input_hold_ns, route_violations | under the 2 s sampling step (OpenSTA) | 10 min with the flow |
-| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 14 min 54 s for 150 runs, 4 s to 9 s each | 5 s a sample |
-| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | 9 s for the 39 sampled runs of 150, 0 s to 1 s each | 2 s a sample |
-| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | 11 s for 45 sampled runs of 150, under 1 s each | |
-| cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 16 min 42 s for 150 runs, 4 s to 9 s each | |
-| wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 5 min 52 s for 151 runs, 1 s to 4 s each | |
-| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 28 s to 38 s a run, 5 runs | |
-| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 13 s to 24 s a run, 5 runs | |
+| sa_offset | sense amplifier with its bitline load, bisection on the input split | offset_mv | 19 min 18 s for the 149 sampled runs of 150, 5 s to 14 s each | 5 s a sample |
+| cell_snm | bitcell at 1.62 V, q then qb forced and swept, largest square | snm_mv, iread_ua | under 1 s each for the 39 sampled runs of 150 | 2 s a sample |
+| cell_write | bitcell, each bitline ramped down until the cell flips | write_mv | under 1 s each for the 53 sampled runs of 150 | |
+| cell_hold | the array's settled retention level from the header and the array's leakage, then the bitcell's hold noise margin there, wordline low and bitlines at vdd | hold_mv | 17 min 53 s for 150 runs, 4 s to 11 s each | |
+| wake_detector | wake detector asleep, a wake with the array supply back in 3 ns, then a slow ramp of the array supply that finds the trip, and a cell read at the trip level | trip_gap_mv, trip_snm_mv, sleep_na | 6 min 1 s for 151 runs, 1 s to 5 s each | |
+| column_read | extracted column with kit wordline drivers and se chain, reads of rows 0 and 15, then se on equal bitlines | split_mv, wl_to_se_ns, errors, kick_mv, kick_diff_mv, kick_late_mv | 41 s to 49 s a run, 5 runs | |
+| column_offset | extracted column, bisection on the starting split of its floating bitlines | offset_mv | 19 s to 28 s a run, 5 runs | |
 
 Most of a macro run is its clock cycles and its initial solution, on a
 matrix of about 24,000 equations (the kit's transistors carry internal drain,
@@ -306,11 +311,11 @@ can start at its metastable point, so the read and function benches set
 every cell. macro_retention's 10 us power-down takes 43 time points, and its
 cost is the operating point and the wake, the read, the write and the cell
 check that follow. Against the
-architecture's budgets in this run: macro_rw takes 22 to 28 min a run
-against 8 min, macro_read 7.2 to 10.2 min against 2 min, each retention run 4
-to 17 min against 3 min for both power-downs, macro_power 9.1 min against
-3 min and the model bench 10.4 to 12.0 min against 4 min, while seq_sim and
-seq_flow stay within theirs. The planted fault se_short took 12 min 48 s.
+architecture's budgets in this run: macro_rw takes 19.7 to 25.1 min a run
+against 8 min, macro_read 6.4 to 10.9 min against 2 min, each retention run
+5.6 to 10.2 min against 3 min for both power-downs, macro_power 7.9 min
+against 3 min and the model bench 8.0 to 10.2 min against 4 min, while seq_sim
+and seq_flow stay within theirs. The planted fault se_short took 12 min 29 s.
 On 0a65086 macro_rw took 8 min 33 s and
 macro_read 2 min 28 s at tt run alone; the benches of this release were not
 timed alone.

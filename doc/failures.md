@@ -895,6 +895,10 @@ does. Run by hand from the sign-off folders at sf, the complement's sample 1
 and macro_retention's sample 1 then read the word correctly (1,544 and 1,299
 time points against 597 before; 8.6 and 8.0 min of CPU).
 
+The misread that ended attempt 5 of the partial-swing read (above) came from
+the same bench at the default tolerance. That attempt was not run again at
+trtol 1, so whether its misread was the step's or the circuit's is not known.
+
 In the same CI run macro_retention at tt sample 2 and ff sample 1 stopped on
 a data latch output that started between the rails (din_q14 at 1.618 V).
 The data latches are closed in the sleeping state that those benches start
