@@ -285,7 +285,7 @@ The budgets are the architecture's CPU time a run.
 | macro_read | whole macro from the ready state, alternate reads of rows 0 and 15 holding complementary words, 10 ns clock, truncation-error tolerance 1 for the read's timing | access_ns, split_mv, swing_mv, swing_pct, wl_margin_ns, pre_margin_ns | 6 min 25 s to 10 min 54 s a run, 5 runs | 2 min |
 | macro_retention | whole macro asleep from time 0 with every cell's mismatch drawn, one 10 us power-down of the pattern from its settled sleep state, wake by sleep at 10 ns edges, a read of word 0, a write of word 1 over its complement, every cell's nodes checked, truncation-error tolerance 1 for the read after wake | errors, wake_ns, wake_edges, recovery_ns, recovered_edges, iret_ua, isleep_ua, vdda at the start and end of the power-down | 5 min 35 s to 10 min 11 s a run, 11 runs | 3 min for both power-downs |
 | macro_retention_complement | the same with the complement stored, woken by reset | the same | 5 min 43 s to 8 min 7 s a run, 10 runs | (in the line above) |
-| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss | errors, wake_edges, recovery_ns | 6 min 56 s (ss) | |
+| macro_wake_slow | whole macro, a short sleep from the settled state and a wake by sleep at a 1 us clock, ss, truncation-error tolerance 1 | errors, wake_edges, recovery_ns | 6 min 56 s (ss) | |
 | macro_power | whole macro from the ready state, alternating writes and reads of opposite data at 50 MHz (20 ns) | power_uw, errors | 7 min 56 s (tt) | 3 min |
 | macro_power_words | the same with writes of word 0 between reads of words 1 and 2, the address changing at every edge | power_uw, errors | 8 min 35 s (tt) | |
 | model | block decks (row path, cell read current, extracted bitline capacitance, sense-amplifier resolve and offset, wake detector), the model in Icarus on macro_read's sequence, and that sequence on transistors; the row path and the transistor run at truncation-error tolerance 1 | split_mv, access_ns, offset_mv, transistor_access_ns, transistor_split_mv, error_pct, split_error_pct | 7 min 57 s to 10 min 12 s a run, 5 runs | 4 min |

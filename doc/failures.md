@@ -892,8 +892,9 @@ dout bits changed. The same deck without the kit's compatibility mode
 
 Fix: the retention benches and macro_wake_slow set trtol=1, as macro_read
 does. Run by hand from the sign-off folders at sf, the complement's sample 1
-and macro_retention's sample 1 then read the word correctly (1,544 and 1,299
-time points against 597 before; 8.6 and 8.0 min of CPU).
+and macro_retention's sample 1 then read the word correctly (the complement's
+run took 1,544 time points against 597 before, and macro_retention's 1,299;
+8.6 and 8.0 min of CPU).
 
 The misread that ended attempt 5 of the partial-swing read (above) came from
 the same bench at the default tolerance. That attempt was not run again at
